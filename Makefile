@@ -19,10 +19,11 @@ include rtl/rtl.mk
 
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p build/xschem build/home/.xschem
-	HOME=$(CURDIR)/build/home xschem -n -s -q -x --tcl 'set top_subckt 1; set undo_type memory' \
-	    --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $<
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --tcl 'set top_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	    --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $< || { rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* misses a symbol"; rm -f $@; exit 1; }
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------

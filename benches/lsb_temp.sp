@@ -1,0 +1,43 @@
+TROPS lsb_temp: LSB of line A under load from -20 to 100 C
+
+* ------------------------------------------------------------------------------
+* lsb_temp.sp  LSB deviation over temperature
+* ------------------------------------------------------------------------------
+
+.include line_fixture.spice
+
+.save v(vdda) v(xla.a1) v(la_out)
+
+.control
+set num_threads=1
+
+* train at each temperature
+let temps = vector(5)
+let temps[0] = -20
+let temps[1] = 0
+let temps[2] = 27
+let temps[3] = 60
+let temps[4] = 100
+let lsb = vector(5)
+let index = 0
+while index lt 5
+  let celsius = temps[index]
+  option temp = $&celsius
+  reset
+  tran 10p 250n
+  meas tran half find v(vdda) at=4n
+  let level = half/2
+  meas tran last_in  trig v(xla.a1) val=level rise=20 targ v(xla.a1) val=level fall=20
+  meas tran last_out trig v(la_out) val=level rise=20 targ v(la_out) val=level fall=20
+  let lsb[index] = (last_in - last_out)/7*1e12
+  echo "lsb_at_$&celsius = $&lsb[$&index]"
+  let index = index + 1
+end
+
+* largest deviation from 27 C
+let deviation = 100*abs(lsb/lsb[2] - 1)
+let lsb_temp_dev_pct = vecmax(deviation)
+echo "lsb_temp_dev_pct = $&lsb_temp_dev_pct"
+.endc
+
+.end
