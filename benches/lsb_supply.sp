@@ -28,8 +28,10 @@ while index lt 3
   let level = half/2
   meas tran last_in  trig v(xla.a1) val=level rise=20 targ v(xla.a1) val=level fall=20
   meas tran last_out trig v(la_out) val=level rise=20 targ v(la_out) val=level fall=20
-  let lsb[index] = (last_in - last_out)/7*1e12
-  echo "lsb_at_$&index = $&lsb[$&index]"
+  let value = (last_in - last_out)/7*1e12
+  let lsb[index] = value
+  let millivolts = supply*1000
+  echo "lsb_ps_at_$&millivolts = $&value"
   let index = index + 1
 end
 

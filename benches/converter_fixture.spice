@@ -1,0 +1,74 @@
+* ------------------------------------------------------------------------------
+* converter_fixture.spice  whole converter with its logic in d_cosim
+* ------------------------------------------------------------------------------
+
+.include ../spice/trops_core.spice
+
+.param vdd=1.8 vdda=1.8
+.param width=4n pulse_at=100n edge=100p
+
+* ------------------------------------------------------------------------------
+* Package
+* ------------------------------------------------------------------------------
+* One ground for analog, digital and the aggressors. Zero-volt sources
+* sense the core's own supply current.
+
+vvdda vdda_pin 0 {vdda}
+rvdda vdda_pin vdda_pkg 0.5
+lvdda vdda_pkg vdda_board 1n
+vsense_vdda vdda_board vdda 0
+
+vvdd  vdd_pin  0 {vdd}
+rvdd  vdd_pin  vdd_pkg 0.5
+lvdd  vdd_pkg  vdd 1n
+vsense_vdd vdd core_vdd 0
+
+rvss  vss vss_pkg 0.5
+lvss  vss_pkg 0 1n
+
+* ------------------------------------------------------------------------------
+* Core
+* ------------------------------------------------------------------------------
+
+xcore pulse_in arm clear q8 q7 q6 q5 q4 q3 q2 q1 busy ovr vdda core_vdd vss trops_core
+
+* sensor pulse, 100 ps edges into a buf_2
+vpulse pulse_source 0 pwl(0 0 {pulse_at} 0 {pulse_at+edge} {vdd}
++                        {pulse_at+width} {vdd} {pulse_at+width+edge} 0)
+xpulse pulse_source vss vss vdd vdd pulse_in sky130_fd_sc_hd__buf_2
+
+* control from the logic through buf_1
+xarm   arm_logic   vss vss vdd vdd arm   sky130_fd_sc_hd__buf_1
+xclear clear_logic vss vss vdd vdd clear sky130_fd_sc_hd__buf_1
+
+* ------------------------------------------------------------------------------
+* Logic in d_cosim
+* ------------------------------------------------------------------------------
+* rst_n starts low: Icarus starts every input at 0 and never sees a level
+* that is already high at time zero.
+
+alogic [clk rst_n start busy_d ovr_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d]
++      [arm_d clear_d ready done valid ovf code8 code7 code6 code5 code4 code3 code2 code1 code0]
++      trops_logic_cosim
+.model trops_logic_cosim d_cosim simulation="ivlng"
++      sim_args=["$ROOT/build/rtl/trops_logic.vvp"] delay=10p
+
+aclock vdd clk clock_50m
+.model clock_50m d_osc cntl_array=[0 2] freq_array=[50meg 50meg]
++      duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
+
+ain [rst_n_a start_a busy ovr q8 q7 q6 q5 q4 q3 q2 q1]
++   [rst_n start busy_d ovr_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+aout [arm_d clear_d] [arm_logic clear_logic] drive_logic
+.model drive_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++      input_load=1f t_rise=50p t_fall=50p
+
+aread [ready done valid ovf code8 code7 code6 code5 code4 code3 code2 code1 code0]
++     [ready_a done_a valid_a ovf_a c8 c7 c6 c5 c4 c3 c2 c1 c0] read_logic
+.model read_logic dac_bridge out_low=0 out_high=1 out_undef=0.5
++      input_load=1f t_rise=50p t_fall=50p
+
+* reset, then one start pulse a frame
+vrst rst_n_a 0 pwl(0 0 30n 0 30.1n {vdd})
