@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists rtl signoff clean
+.PHONY: all netlists rtl check unit conversion signoff clean
 all: netlists rtl
 
 include rtl/rtl.mk
@@ -27,10 +27,27 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
-# Sign-off
+# Tests and sign-off
 # ------------------------------------------------------------------------------
 
+WIDTH ?= 4
+
+unit:
+	python3 -m unittest discover -s tests
+
+build/tests/logic_cosim_smoke.log: tests/cases/logic_cosim_smoke.sp $(RTL_VVP)
+	@mkdir -p build/tests
+	sed 's#\$$ROOT#$(CURDIR)#' $< > build/tests/logic_cosim_smoke.sp
+	cd build/tests && ngspice -b logic_cosim_smoke.sp > logic_cosim_smoke.log 2>&1
+	@grep -q '^code = 35$$' $@ || { echo "logic smoke test: code 35 expected"; mv $@ $@.failed; exit 1; }
+
+conversion: all
+	python3 benches/convert_once.py --width $(WIDTH)
+
 signoff: all
+	signoff run signoff/trops.toml
+
+check: all unit build/tests/logic_cosim_smoke.log
 	signoff run signoff/trops.toml
 
 clean:

@@ -4,9 +4,6 @@
 
 .include ../spice/trops_core.spice
 
-.param vdd=1.8 vdda=1.8
-.param width=4n pulse_at=100n edge=100p
-
 * ------------------------------------------------------------------------------
 * Package
 * ------------------------------------------------------------------------------
@@ -32,9 +29,8 @@ lvss  vss_pkg 0 1n
 
 xcore pulse_in arm clear q8 q7 q6 q5 q4 q3 q2 q1 busy ovr vdda core_vdd vss trops_core
 
-* sensor pulse, 100 ps edges into a buf_2
-vpulse pulse_source 0 pwl(0 0 {pulse_at} 0 {pulse_at+edge} {vdd}
-+                        {pulse_at+width} {vdd} {pulse_at+width+edge} 0)
+* sensor pulse into a buf_2
+* Each deck drives pulse_source with 100 ps edges, and start_a.
 xpulse pulse_source vss vss vdd vdd pulse_in sky130_fd_sc_hd__buf_2
 
 * control from the logic through buf_1
@@ -45,13 +41,12 @@ xclear clear_logic vss vss vdd vdd clear sky130_fd_sc_hd__buf_1
 * Logic in d_cosim
 * ------------------------------------------------------------------------------
 * rst_n starts low: Icarus starts every input at 0 and never sees a level
-* that is already high at time zero.
+* that is already high at time zero. Each deck gives the d_cosim model,
+* because $ROOT is filled in only in the deck itself.
 
 alogic [clk rst_n start busy_d ovr_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d]
 +      [arm_d clear_d ready done valid ovf code8 code7 code6 code5 code4 code3 code2 code1 code0]
 +      trops_logic_cosim
-.model trops_logic_cosim d_cosim simulation="ivlng"
-+      sim_args=["$ROOT/build/rtl/trops_logic.vvp"] delay=10p
 
 aclock vdd clk clock_50m
 .model clock_50m d_osc cntl_array=[0 2] freq_array=[50meg 50meg]
@@ -70,5 +65,5 @@ aread [ready done valid ovf code8 code7 code6 code5 code4 code3 code2 code1 code
 .model read_logic dac_bridge out_low=0 out_high=1 out_undef=0.5
 +      input_load=1f t_rise=50p t_fall=50p
 
-* reset, then one start pulse a frame
+* reset
 vrst rst_n_a 0 pwl(0 0 30n 0 30.1n {vdd})

@@ -7,7 +7,6 @@
 .include ../spice/trops_flops.spice
 .include ../spice/trops_decap.spice
 
-.param vdd=1.8 vdda=1.8
 .param width=4n period=12n edge=100p
 
 * package, one ground for every supply

@@ -4,6 +4,7 @@ TROPS lsb: shrink per cell of line A under a full-scale pulse train
 * lsb.sp  LSB, load drift and minimum width of the cells
 * ------------------------------------------------------------------------------
 
+.param vdd=1.8 vdda=1.8
 .include line_fixture.spice
 
 * Twenty 4 ns pulses at the fast loop period load the reference as a

@@ -4,6 +4,7 @@ TROPS lsb_supply: LSB of line A under load from 1.7 to 1.9 V
 * lsb_supply.sp  static LSB supply sensitivity
 * ------------------------------------------------------------------------------
 
+.param vdd=1.8 vdda=1.8
 .include line_fixture.spice
 
 .save v(vdda) v(xla.a1) v(la_out)

@@ -4,6 +4,7 @@ TROPS lsb_temp: LSB of line A under load from -20 to 100 C
 * lsb_temp.sp  LSB deviation over temperature
 * ------------------------------------------------------------------------------
 
+.param vdd=1.8 vdda=1.8
 .include line_fixture.spice
 
 .save v(vdda) v(xla.a1) v(la_out)

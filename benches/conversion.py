@@ -1,0 +1,216 @@
+# ------------------------------------------------------------------------------
+# conversion.py  single conversions of the whole converter in ngspice
+# ------------------------------------------------------------------------------
+
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# The pulse enters a few cycles after ready. The frame of the specification
+# is 1 us, so a conversion that has not ended by then is a failure.
+PULSE_AT_NS = 120.0
+FRAME_END_NS = 1120.0
+
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
+READOUT = ("done", "code", "valid", "ovf", "t_done_ns", "t_disarm_ns", "t_last_tap_ns")
+
+
+class ConversionError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def deck_text(width_ns, header, netlist, vdd, extra=""):
+    """One conversion of a pulse of width_ns, read out when done rises."""
+    if not width_ns > 0:
+        raise ConversionError(f"pulse width must be positive, got {width_ns}")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    half = vdd / 2
+    taps = " ".join(f"xcore.d{i}" for i in range(1, 17))
+    bits = " ".join(f"c{i}" for i in range(9))
+    return f"""TROPS conversion of a {width_ns:g} ns pulse
+.include {header}
+.include {netlist}
+.include {pdk_root}/{STANDARD_CELLS}
+.include {ROOT}/benches/converter_fixture.spice
+.model trops_logic_cosim d_cosim simulation="ivlng"
++      sim_args=["{ROOT}/build/rtl/trops_logic.vvp"] delay=10p
+
+vstart start_a 0 pwl(0 0 45n 0 45.1n {vdd} 65n {vdd} 65.1n 0)
+vpulse pulse_source 0 pwl(0 0 {PULSE_AT_NS}n 0 {PULSE_AT_NS + 0.1}n {vdd}
++                        {PULSE_AT_NS + width_ns}n {vdd} {PULSE_AT_NS + width_ns + 0.1}n 0)
+{extra}
+.save v(done_a) v(valid_a) v(ovf_a) v(arm) {" ".join(f"v({b})" for b in bits.split())}
+.save {" ".join(f"v({t})" for t in taps.split())}
+
+.control
+set num_threads=1
+stop when v(done_a) > 0.9
+tran 10p {FRAME_END_NS}n
+
+let t_done = -1
+let t_disarm = -1
+meas tran t_done when v(done_a)=0.5 rise=1
+meas tran t_disarm when v(arm)={half} fall=1
+let done = t_done gt 0
+let last = length(time) - 1
+
+let code = 0
+let weight = 1
+foreach bit {bits}
+  let code = code + weight * (v($bit)[last] gt 0.5)
+  let weight = 2 * weight
+end
+let valid = v(valid_a)[last] gt 0.5
+let ovf = v(ovf_a)[last] gt 0.5
+
+* a tap that never fell does not count
+let t_last_tap = -1
+foreach tap {taps}
+  let t_fall = -1
+  meas tran t_fall when v($tap)={half} fall=last
+  if t_fall gt t_last_tap
+    let t_last_tap = t_fall
+  end
+end
+
+let t_done_ns = t_done*1e9
+let t_disarm_ns = t_disarm*1e9
+let t_last_tap_ns = t_last_tap*1e9
+echo "done = $&done"
+echo "code = $&code"
+echo "valid = $&valid"
+echo "ovf = $&ovf"
+echo "t_done_ns = $&t_done_ns"
+echo "t_disarm_ns = $&t_disarm_ns"
+echo "t_last_tap_ns = $&t_last_tap_ns"
+.endc
+
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Readout
+# ------------------------------------------------------------------------------
+
+def parse_readout(text):
+    """Figures of one conversion from its ngspice output."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            name, value = match.groups()
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise ConversionError(f"unreadable figure: {line.strip()}") from None
+    missing = [name for name in READOUT if name not in figures]
+    if missing:
+        raise ConversionError("missing figures: " + ", ".join(missing))
+    for name in ("done", "valid", "ovf"):
+        if figures[name] not in (0.0, 1.0):
+            raise ConversionError(f"{name} is not 0 or 1: {figures[name]}")
+    code = figures["code"]
+    if code != int(code) or not 0 <= code <= 511:
+        raise ConversionError(f"code out of range: {code}")
+    figures["code"] = int(code)
+    return figures
+
+
+def conversion_errors(readout):
+    """Reasons why a conversion of an in-range pulse failed, empty if it worked."""
+    reasons = []
+    if not readout["done"]:
+        reasons.append("no done within the frame")
+        return reasons
+    if not readout["valid"] or readout["ovf"]:
+        reasons.append("not valid")
+    if readout["code"] == 0:
+        reasons.append("code 0")
+    if readout["code"] >= 511:
+        reasons.append("saturated")
+    if readout["t_disarm_ns"] < readout["t_last_tap_ns"]:
+        reasons.append("arm fell before the last tap pulse")
+    return reasons
+
+
+# ------------------------------------------------------------------------------
+# Linearity
+# ------------------------------------------------------------------------------
+
+def end_point_inl(widths, codes):
+    """Largest deviation from the line through the first and last point, in codes."""
+    if len(widths) != len(codes) or len(widths) < 3:
+        raise ValueError("need at least three widths, each with one code")
+    order = sorted(range(len(widths)), key=lambda i: widths[i])
+    x = [widths[i] for i in order]
+    y = [codes[i] for i in order]
+    if x[0] == x[-1] or y[0] == y[-1]:
+        raise ValueError("end points do not span a range")
+    slope = (y[-1] - y[0]) / (x[-1] - x[0])
+    return max(abs(y[i] - (y[0] + slope * (x[i] - x[0]))) for i in range(len(x)))
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run_one(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.cir"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out,
+                                stderr=subprocess.STDOUT, cwd=folder)
+    output = log.read_text()
+    if result.returncode != 0:
+        raise ConversionError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
+    return parse_readout(output)
+
+
+def run_many(folder, jobs, workers=None):
+    """Run {name: deck text} side by side, one ngspice thread each."""
+    workers = workers or os.cpu_count() or 1
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run_one, folder, name, text): name
+                   for name, text in jobs.items()}
+        for future in concurrent.futures.as_completed(futures):
+            results[futures[future]] = future.result()
+    return results
+
+
+def signoff_inputs():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        sys.exit(f"{missing.args[0]} is not set; run this bench through signoff")
+    for path in (header, netlist):
+        if not pathlib.Path(path).is_file():
+            sys.exit(f"missing simulation input {path}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        sys.exit("SIGNOFF_VDD is not set to a number")
+    return header, netlist, folder, vdd
+
+
+def mean(values):
+    values = list(values)
+    if not values or any(math.isnan(v) for v in values):
+        raise ValueError("mean of no values")
+    return sum(values) / len(values)

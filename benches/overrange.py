@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------------------
+# overrange.py  pulses beyond the range end with ovf
+# ------------------------------------------------------------------------------
+
+import sys
+
+import conversion
+
+# A pulse shorter than the loop is converted normally at typical, so the
+# 13 ns pulse passes either with ovf or with a valid code above full scale.
+# The held pulse stays high past the end of the frame.
+WIDTHS_NS = {"long": 13.0, "longer": 35.0, "held": 2000.0}
+FULL_SCALE_NS = 9.5
+
+
+def overrange_misses(full_scale, readouts):
+    """Over-range conversions that read as a valid code at or below full scale."""
+    misses = []
+    for name, readout in readouts.items():
+        if not readout["done"]:
+            misses.append(f"{name}: no done")
+        elif readout["valid"] and (readout["ovf"] or readout["code"] <= full_scale["code"]):
+            misses.append(f"{name}: valid code {readout['code']}")
+        elif not readout["valid"] and not readout["ovf"]:
+            misses.append(f"{name}: neither valid nor ovf")
+    return misses
+
+
+def main():
+    header, netlist, folder, vdd = conversion.signoff_inputs()
+    jobs = {"full_scale": conversion.deck_text(FULL_SCALE_NS, header, netlist, vdd)}
+    for name, width in WIDTHS_NS.items():
+        jobs[name] = conversion.deck_text(width, header, netlist, vdd)
+    results = conversion.run_many(folder, jobs)
+
+    full_scale = results.pop("full_scale")
+    if conversion.conversion_errors(full_scale):
+        sys.exit("the 9.5 ns reference conversion failed: "
+                 + ", ".join(conversion.conversion_errors(full_scale)))
+    for name, readout in results.items():
+        print(f"# {name}: code {readout['code']}, valid {readout['valid']:.0f}, ovf {readout['ovf']:.0f}")
+    misses = overrange_misses(full_scale, results)
+    for miss in misses:
+        print(f"# miss {miss}")
+    print(f"overrange_misses = {len(misses)}")
+
+
+if __name__ == "__main__":
+    main()
