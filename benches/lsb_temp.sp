@@ -7,12 +7,13 @@ TROPS lsb_temp: LSB of line A under load from -20 to 100 C
 .param vdd=1.8 vdda=1.8
 .include line_fixture.spice
 
-.save v(vdda) v(xla.a1) v(la_out)
+.save v(vdda) v(xla.a1) v(la_out) v(vrefh)
 
 .control
 set num_threads=1
 
 * train at each temperature
+* reset puts back the deck's own temperature, so the option follows it.
 let temps = vector(5)
 let temps[0] = -20
 let temps[1] = 0
@@ -23,8 +24,8 @@ let lsb = vector(5)
 let index = 0
 while index lt 5
   let celsius = temps[index]
-  option temp = $&celsius
   reset
+  option temp = $&celsius
   tran 10p 250n
   meas tran half find v(vdda) at=4n
   let level = half/2
@@ -33,7 +34,9 @@ while index lt 5
   let value = (last_in - last_out)/7*1e12
   let lsb[index] = value
   let kelvin = celsius + 273
+  meas tran vrefh_level find v(vrefh) at=4n
   echo "lsb_ps_at_$&kelvin = $&value"
+  echo "vrefh_v_at_$&kelvin = $&vrefh_level"
   let index = index + 1
 end
 

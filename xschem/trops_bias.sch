@@ -14,16 +14,22 @@ T {two L 8 in series: L 20 has no valid ss model bin} 660 -430 0 0 0.2 0.2 {}
 T {weak pull-up, under 1 uA once started} 660 -310 0 0 0.2 0.2 {}
 T {W 2: outruns MS3 as soon as nx rises} 660 -190 0 0 0.2 0.2 {}
 T {pulls pg down while the core is off} 660 -70 0 0 0.2 0.2 {}
-T {one core current into the replica} 1260 -310 0 0 0.2 0.2 {}
-T {MO1 / 40, lvt: keeps vg below vdda - 0.25 V at slow} 1260 -190 0 0 0.2 0.2 {}
-T {8 in series, 40 times RO} 1260 -70 0 0 0.2 0.2 {}
-T {MO2 / 40} 1260 230 0 0 0.2 0.2 {}
-T {W 200: weak inversion, sources the cells' charge} 2660 -310 0 0 0.2 0.2 {}
-T {5 in parallel, sets vrefh - vrefl} 2660 -170 0 0 0.2 0.2 {}
-T {W 300: vrefl near 0.6 V, sinks the cells' charge} 2660 -30 0 0 0.2 0.2 {}
-T {about 3.3 pF, holds vrefh through an edge} 2660 110 0 0 0.2 0.2 {}
-T {about 3.3 pF, holds vrefl through an edge} 2660 230 0 0 0.2 0.2 {}
-T {gate decoupling, flattens the follower above 1 MHz} 2660 350 0 0 0.2 0.2 {}
+T {lifts vg to vdda - VT during the ramp, off once MP4 takes over} 660 50 0 0 0.2 0.2 {}
+T {one core current into MT1} 1260 -310 0 0 0.2 0.2 {}
+T {W 10: weak inversion at the core current} 1260 -190 0 0 0.2 0.2 {}
+T {8 times MT1, so RT carries a delta VGS} 1260 -70 0 0 0.2 0.2 {}
+T {L 9.2: sets the sink current and vrefh} 1260 50 0 0 0.2 0.2 {}
+T {RA 190, RB 4 x 250: divider ratio 0.84} 1960 -190 0 0 0.2 0.2 {}
+T {about 1.1 uA into the replica} 1960 110 0 0 0.2 0.2 {}
+T {MO1 / 133, lvt like MO1: same density, so vrefh follows rh} 1960 230 0 0 0.2 0.2 {}
+T {rh sits at 0.8 vdda less the MT2 sink current times RA || RB, so vrefh moves about 0.68 V per volt of vdda.} 1900 380 0 0 0.25 0.25 {}
+T {The MT2 current stays nearly flat while RA || RB rises and the MR1 current falls with temperature, so vrefh falls about 1 mV/K.} 1900 410 0 0 0.25 0.25 {}
+T {W 200 lvt: nfet_01v8 needs vg 0.14 V higher, too close to vdda at slow} 3360 -310 0 0 0.2 0.2 {}
+T {5 in parallel, sets vrefh - vrefl} 3360 -170 0 0 0.2 0.2 {}
+T {W 300: vrefl near 0.6 V, sinks the cells' charge} 3360 -30 0 0 0.2 0.2 {}
+T {about 3.3 pF, holds vrefh through an edge} 3360 110 0 0 0.2 0.2 {}
+T {about 3.3 pF, holds vrefl through an edge} 3360 230 0 0 0.2 0.2 {}
+T {gate decoupling, flattens the follower above 1 MHz} 3360 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1 L=1 W=20 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdda}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=pg}
@@ -68,92 +74,99 @@ C {devices/lab_pin.sym} 620 -90 0 1 {name=l32 lab=pg}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l33 lab=st}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 620 -60 0 1 {name=l35 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MS5 L=0.5 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l36 lab=vdda}
+C {devices/lab_pin.sym} 580 60 0 0 {name=l37 lab=vdda}
+C {devices/lab_pin.sym} 620 90 0 1 {name=l38 lab=vg}
+C {devices/lab_pin.sym} 620 60 0 1 {name=l39 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MP3 L=1 W=20 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -330 0 1 {name=l36 lab=vdda}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l37 lab=pg}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l38 lab=vg}
-C {devices/lab_pin.sym} 1220 -300 0 1 {name=l39 lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -180 0 0 {name=MR1 L=0.5 W=5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -210 0 1 {name=l40 lab=vg}
-C {devices/lab_pin.sym} 1180 -180 0 0 {name=l41 lab=vg}
-C {devices/lab_pin.sym} 1220 -150 0 1 {name=l42 lab=rh}
-C {devices/lab_pin.sym} 1220 -180 0 1 {name=l43 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -60 0 0 {name=RR1 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 -90 0 1 {name=l44 lab=rh}
-C {devices/lab_pin.sym} 1200 -30 0 1 {name=l45 lab=r1}
-C {devices/lab_pin.sym} 1180 -60 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 -60 0 0 {name=RR2 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1520 -90 0 1 {name=l47 lab=r1}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l48 lab=r2}
-C {devices/lab_pin.sym} 1500 -60 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1840 -60 0 0 {name=RR3 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1840 -90 0 1 {name=l50 lab=r2}
-C {devices/lab_pin.sym} 1840 -30 0 1 {name=l51 lab=r3}
-C {devices/lab_pin.sym} 1820 -60 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2160 -60 0 0 {name=RR4 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2160 -90 0 1 {name=l53 lab=r3}
-C {devices/lab_pin.sym} 2160 -30 0 1 {name=l54 lab=r4}
-C {devices/lab_pin.sym} 2140 -60 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 80 0 0 {name=RR5 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 50 0 1 {name=l56 lab=r4}
-C {devices/lab_pin.sym} 1200 110 0 1 {name=l57 lab=r5}
-C {devices/lab_pin.sym} 1180 80 0 0 {name=l58 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1520 80 0 0 {name=RR6 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1520 50 0 1 {name=l59 lab=r5}
-C {devices/lab_pin.sym} 1520 110 0 1 {name=l60 lab=r6}
-C {devices/lab_pin.sym} 1500 80 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1840 80 0 0 {name=RR7 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1840 50 0 1 {name=l62 lab=r6}
-C {devices/lab_pin.sym} 1840 110 0 1 {name=l63 lab=r7}
-C {devices/lab_pin.sym} 1820 80 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2160 80 0 0 {name=RR8 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2160 50 0 1 {name=l65 lab=r7}
-C {devices/lab_pin.sym} 2160 110 0 1 {name=l66 lab=rl}
-C {devices/lab_pin.sym} 2140 80 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 240 0 0 {name=MR2 L=0.5 W=7.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 210 0 1 {name=l68 lab=rl}
-C {devices/lab_pin.sym} 1180 240 0 0 {name=l69 lab=rl}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=l70 lab=vss}
-C {devices/lab_pin.sym} 1220 240 0 1 {name=l71 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 -300 0 0 {name=MO1 L=0.5 W=200 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -330 0 1 {name=l72 lab=vdda}
-C {devices/lab_pin.sym} 2580 -300 0 0 {name=l73 lab=vg}
-C {devices/lab_pin.sym} 2620 -270 0 1 {name=l74 lab=vrefh}
-C {devices/lab_pin.sym} 2620 -300 0 1 {name=l75 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2600 -160 0 0 {name=RO1 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2600 -190 0 1 {name=l76 lab=vrefh}
-C {devices/lab_pin.sym} 2600 -130 0 1 {name=l77 lab=vrefl}
-C {devices/lab_pin.sym} 2580 -160 0 0 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2800 -160 0 0 {name=RO2 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2800 -190 0 1 {name=l79 lab=vrefh}
-C {devices/lab_pin.sym} 2800 -130 0 1 {name=l80 lab=vrefl}
-C {devices/lab_pin.sym} 2780 -160 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3000 -160 0 0 {name=RO3 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3000 -190 0 1 {name=l82 lab=vrefh}
-C {devices/lab_pin.sym} 3000 -130 0 1 {name=l83 lab=vrefl}
-C {devices/lab_pin.sym} 2980 -160 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3200 -160 0 0 {name=RO4 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3200 -190 0 1 {name=l85 lab=vrefh}
-C {devices/lab_pin.sym} 3200 -130 0 1 {name=l86 lab=vrefl}
-C {devices/lab_pin.sym} 3180 -160 0 0 {name=l87 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3400 -160 0 0 {name=RO5 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3400 -190 0 1 {name=l88 lab=vrefh}
-C {devices/lab_pin.sym} 3400 -130 0 1 {name=l89 lab=vrefl}
-C {devices/lab_pin.sym} 3380 -160 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -20 0 0 {name=MO2 L=0.5 W=300 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -50 0 1 {name=l91 lab=vrefl}
-C {devices/lab_pin.sym} 2580 -20 0 0 {name=l92 lab=vrefl}
-C {devices/lab_pin.sym} 2620 10 0 1 {name=l93 lab=vss}
-C {devices/lab_pin.sym} 2620 -20 0 1 {name=l94 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 120 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2600 90 0 1 {name=l95 lab=vrefh}
-C {devices/lab_pin.sym} 2600 150 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 240 0 0 {name=C2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2600 210 0 1 {name=l97 lab=vrefl}
-C {devices/lab_pin.sym} 2600 270 0 1 {name=l98 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 360 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2600 330 0 1 {name=l99 lab=vg}
-C {devices/lab_pin.sym} 2600 390 0 1 {name=l100 lab=vss}
+C {devices/lab_pin.sym} 1220 -330 0 1 {name=l40 lab=vdda}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l41 lab=pg}
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=l42 lab=ga}
+C {devices/lab_pin.sym} 1220 -300 0 1 {name=l43 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -180 0 0 {name=MT1 L=1 W=10 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -210 0 1 {name=l44 lab=ga}
+C {devices/lab_pin.sym} 1180 -180 0 0 {name=l45 lab=ga}
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 1220 -180 0 1 {name=l47 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -60 0 0 {name=MT2 L=1 W=80 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -90 0 1 {name=l48 lab=rh}
+C {devices/lab_pin.sym} 1180 -60 0 0 {name=l49 lab=ga}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l50 lab=sb}
+C {devices/lab_pin.sym} 1220 -60 0 1 {name=l51 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 60 0 0 {name=RT L=9.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l52 lab=sb}
+C {devices/lab_pin.sym} 1200 90 0 1 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 1180 60 0 0 {name=l54 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 -180 0 0 {name=RA L=190 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 -210 0 1 {name=l55 lab=vdda}
+C {devices/lab_pin.sym} 1900 -150 0 1 {name=l56 lab=rh}
+C {devices/lab_pin.sym} 1880 -180 0 0 {name=l57 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 -40 0 0 {name=RB1 L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1900 -70 0 1 {name=l58 lab=rh}
+C {devices/lab_pin.sym} 1900 -10 0 1 {name=l59 lab=rb1}
+C {devices/lab_pin.sym} 1880 -40 0 0 {name=l60 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2220 -40 0 0 {name=RB2 L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2220 -70 0 1 {name=l61 lab=rb1}
+C {devices/lab_pin.sym} 2220 -10 0 1 {name=l62 lab=rb2}
+C {devices/lab_pin.sym} 2200 -40 0 0 {name=l63 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2540 -40 0 0 {name=RB3 L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2540 -70 0 1 {name=l64 lab=rb2}
+C {devices/lab_pin.sym} 2540 -10 0 1 {name=l65 lab=rb3}
+C {devices/lab_pin.sym} 2520 -40 0 0 {name=l66 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2860 -40 0 0 {name=RB4 L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2860 -70 0 1 {name=l67 lab=rb3}
+C {devices/lab_pin.sym} 2860 -10 0 1 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 2840 -40 0 0 {name=l69 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 120 0 0 {name=MP4 L=1 W=6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 90 0 1 {name=l70 lab=vdda}
+C {devices/lab_pin.sym} 1880 120 0 0 {name=l71 lab=pg}
+C {devices/lab_pin.sym} 1920 150 0 1 {name=l72 lab=vg}
+C {devices/lab_pin.sym} 1920 120 0 1 {name=l73 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 240 0 0 {name=MR1 L=0.5 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 210 0 1 {name=l74 lab=vg}
+C {devices/lab_pin.sym} 1880 240 0 0 {name=l75 lab=vg}
+C {devices/lab_pin.sym} 1920 270 0 1 {name=l76 lab=rh}
+C {devices/lab_pin.sym} 1920 240 0 1 {name=l77 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 -300 0 0 {name=MO1 L=0.5 W=200 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -330 0 1 {name=l78 lab=vdda}
+C {devices/lab_pin.sym} 3280 -300 0 0 {name=l79 lab=vg}
+C {devices/lab_pin.sym} 3320 -270 0 1 {name=l80 lab=vrefh}
+C {devices/lab_pin.sym} 3320 -300 0 1 {name=l81 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 -160 0 0 {name=RO1 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3300 -190 0 1 {name=l82 lab=vrefh}
+C {devices/lab_pin.sym} 3300 -130 0 1 {name=l83 lab=vrefl}
+C {devices/lab_pin.sym} 3280 -160 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3500 -160 0 0 {name=RO2 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3500 -190 0 1 {name=l85 lab=vrefh}
+C {devices/lab_pin.sym} 3500 -130 0 1 {name=l86 lab=vrefl}
+C {devices/lab_pin.sym} 3480 -160 0 0 {name=l87 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3700 -160 0 0 {name=RO3 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3700 -190 0 1 {name=l88 lab=vrefh}
+C {devices/lab_pin.sym} 3700 -130 0 1 {name=l89 lab=vrefl}
+C {devices/lab_pin.sym} 3680 -160 0 0 {name=l90 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3900 -160 0 0 {name=RO4 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3900 -190 0 1 {name=l91 lab=vrefh}
+C {devices/lab_pin.sym} 3900 -130 0 1 {name=l92 lab=vrefl}
+C {devices/lab_pin.sym} 3880 -160 0 0 {name=l93 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4100 -160 0 0 {name=RO5 L=6.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4100 -190 0 1 {name=l94 lab=vrefh}
+C {devices/lab_pin.sym} 4100 -130 0 1 {name=l95 lab=vrefl}
+C {devices/lab_pin.sym} 4080 -160 0 0 {name=l96 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -20 0 0 {name=MO2 L=0.5 W=300 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -50 0 1 {name=l97 lab=vrefl}
+C {devices/lab_pin.sym} 3280 -20 0 0 {name=l98 lab=vrefl}
+C {devices/lab_pin.sym} 3320 10 0 1 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 3320 -20 0 1 {name=l100 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 120 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3300 90 0 1 {name=l101 lab=vrefh}
+C {devices/lab_pin.sym} 3300 150 0 1 {name=l102 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 240 0 0 {name=C2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3300 210 0 1 {name=l103 lab=vrefl}
+C {devices/lab_pin.sym} 3300 270 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 360 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3300 330 0 1 {name=l105 lab=vg}
+C {devices/lab_pin.sym} 3300 390 0 1 {name=l106 lab=vss}
 C {devices/iopin.sym} -160 -440 0 0 {name=p1 lab=vrefh}
 C {devices/iopin.sym} -60 -440 0 0 {name=p2 lab=vrefl}
 C {devices/iopin.sym} 40 -440 0 0 {name=p3 lab=vdda}
