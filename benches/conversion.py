@@ -13,6 +13,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
+# KLU and a 50 ps step limit give the same codes as a 10 ps step at a
+# third of the time. At 100 ps the Icarus shim reports a time reversal.
+#
 # The pulse enters a few cycles after ready. The frame of the specification
 # is 1 us, so a conversion that has not ended by then is a failure.
 PULSE_AT_NS = 120.0
@@ -55,24 +58,38 @@ vpulse pulse_source 0 pwl(0 0 {PULSE_AT_NS}n 0 {PULSE_AT_NS + 0.1}n {vdd}
 
 .control
 set num_threads=1
+option klu
 stop when v(done_a) > 0.9
-tran 10p {FRAME_END_NS}n
+tran 10p {FRAME_END_NS}n 0 50p
 
 let t_done = -1
 let t_disarm = -1
 meas tran t_done when v(done_a)=0.5 rise=1
 meas tran t_disarm when v(arm)={half} fall=1
-let done = t_done gt 0
+* done, valid and ovf are also the logic's own event nodes, so the
+* figures take other names here
+let conversion_done = 0
+if t_done gt 0
+  let conversion_done = 1
+end
 let last = length(time) - 1
 
 let code = 0
 let weight = 1
 foreach bit {bits}
-  let code = code + weight * (v($bit)[last] gt 0.5)
+  if v($bit)[last] gt 0.5
+    let code = code + weight
+  end
   let weight = 2 * weight
 end
-let valid = v(valid_a)[last] gt 0.5
-let ovf = v(ovf_a)[last] gt 0.5
+let conversion_valid = 0
+if v(valid_a)[last] gt 0.5
+  let conversion_valid = 1
+end
+let conversion_ovf = 0
+if v(ovf_a)[last] gt 0.5
+  let conversion_ovf = 1
+end
 
 * a tap that never fell does not count
 let t_last_tap = -1
@@ -87,10 +104,10 @@ end
 let t_done_ns = t_done*1e9
 let t_disarm_ns = t_disarm*1e9
 let t_last_tap_ns = t_last_tap*1e9
-echo "done = $&done"
+echo "done = $&conversion_done"
 echo "code = $&code"
-echo "valid = $&valid"
-echo "ovf = $&ovf"
+echo "valid = $&conversion_valid"
+echo "ovf = $&conversion_ovf"
 echo "t_done_ns = $&t_done_ns"
 echo "t_disarm_ns = $&t_disarm_ns"
 echo "t_last_tap_ns = $&t_last_tap_ns"

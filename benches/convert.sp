@@ -26,7 +26,8 @@ vpulse pulse_source 0 pwl(0 0 120n 0 120.1n {vdd} 129.5n {vdd} 129.6n 0
 
 .control
 set num_threads=1
-tran 10p 3u
+option klu
+tran 10p 3u 0 50p
 
 meas tran half find v(core_vdd) at=40n
 let level = half/2
@@ -51,7 +52,9 @@ foreach frame 1 2 3
     let weight = 1
     foreach bit c0 c1 c2 c3 c4 c5 c6 c7 c8
       meas tran bit_level find v($bit) at=$&sample
-      let code = code + weight*(bit_level gt 0.5)
+      if bit_level gt 0.5
+        let code = code + weight
+      end
       let weight = 2*weight
     end
     meas tran valid_level find v(valid_a) at=$&sample

@@ -1,0 +1,91 @@
+=================
+Design failures
+=================
+
+Each note below gives a failure met while the first cut was designed, its
+cause and its fix. Figures name the run that made them. Runs marked as hand
+runs were made outside the project's benches, on a copy of the circuit, and
+are not repeated in CI.
+
+1 LSB outside its range at the slow corner
+==========================================
+
+The lsb bench gives 75.1 ps at slow (ss, 1.7 V, -20 C) against a limit of
+60 ps, and 29.0 ps at fast, 1 ps above the lower limit
+(``signoff sim signoff/trops.toml lsb --corner slow`` and ``--corner fast``).
+The shrink scales with the edge time of the cells, which is about 1.6 times
+typical at slow, and the thresholds follow the corner's Vt. The reference
+does not track process, so nothing pulls the shrink back.
+
+Fix: not made yet. The row stands in the pending list. A reference whose
+``vrefh`` falls at the slow corner and rises at the fast one, or a cell whose
+shrink depends less on edge time, is needed before the corners close.
+
+2 LSB supply sensitivity at the limit
+=====================================
+
+With a ``vrefh`` that was almost independent of ``vdda`` (+0.027 V/V), the
+lsb_supply bench gave 57.8, 48.2 and 38.9 ps at 1.7, 1.8 and 1.9 V, which is
+0.200 %/mV against the 0.2 %/mV limit. The high threshold of the Schmitt
+inverter stays put while the switching point of everything around it moves
+with the supply.
+
+Fix: the reference now derives ``vrefh`` from a divider of ``vdda`` less a
+temperature-dependent drop, so ``vrefh`` moves 0.68 V per volt of ``vdda``.
+The bench gives 51.6, 47.6 and 44.5 ps, which is 0.086 %/mV
+(``signoff sim signoff/trops.toml lsb_supply --corner tt``).
+
+3 Temperature sweep that stayed at 27 C
+=======================================
+
+The first lsb_temp run printed the same LSB at all five temperatures and a
+deviation of 0%. The deck set the temperature and then called ``reset``,
+which restores the temperature of the deck's own header.
+
+Fix: the temperature is set after ``reset``, and the deck prints ``vrefh``
+at each temperature so that a sweep that does not move is seen at once.
+
+4 Beta-multiplier reference without a temperature slope
+=======================================================
+
+A beta-multiplier core gave a ``vrefh`` slope near 0 mV/K, so it could not
+supply the -1 mV/K that flattens the shrink (hand runs of the reference).
+
+Fix: a VGS/R core, whose current falls with temperature, biases the output
+stage.
+
+5 Slow cells for the loop delay
+===============================
+
+Making the two inner inverters of the cell longer (L = 1 instead of 0.5)
+would have put most of the 12 ns loop into the cells, but it raised the
+shrink to 190 ps at typical (hand runs of a ten-cell chain), because the long
+inverters' unequal rise and fall add their own width change.
+
+Fix: the cells keep L = 0.5, and the gate carries the rest of the loop delay
+in 260 fast balanced inverters, each of which passes half the cells' minimum
+width.
+
+6 One-shot that missed narrow pulses at slow
+============================================
+
+A flip-flop one-shot made of an input inverter and a NOR gate failed to set
+on a 0.13 ns pulse at slow (hand runs of the flip-flop), because the extra
+gate ate most of the pulse.
+
+Fix: the clock pin drives one NMOS of a two-device stack directly, and the
+stack's second device turns off after a delay. A pulse shorter than that
+window still flips the latch.
+
+7 Level reset that loses laps at fast
+=====================================
+
+A flip-flop reset while tap d(8+i) is high ignores a set edge on d(i) that
+comes before that tap falls. At fast, with a 12 ns loop, a 9.9 ns pulse keeps
+d16 high until after d8 rises again, so flip-flop 8 misses a set and the lap
+counter loses two laps.
+
+Fix: the reset acts on the rising edge of d(8+i) through the same one-shot
+as the set. The flop_reset bench holds the reset tap high while a set edge
+arrives, at every corner, and the planted fault level_reset puts the level
+reset back to show that the bench catches it.

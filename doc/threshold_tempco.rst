@@ -1,0 +1,81 @@
+==========================================
+Threshold tempcos and the Schmitt ratios
+==========================================
+
+1 Measured tempcos
+==================
+
+The shrink of the modified Schmitt inverter follows its two switching
+thresholds, and those follow the threshold voltages of its devices. The
+vt_tempco bench measures the constant-current threshold (100 nA per square,
+diode-connected) of the four devices that set the thresholds, at their drawn
+sizes, at -20 C and 100 C. The table below gives the slopes at typical from
+``signoff sim signoff/trops.toml vt_tempco --corner tt``.
+
+==========  ==========================  ==========  ===============
+Device      Role                        W/L (um)    Slope (mV/K)
+==========  ==========================  ==========  ===============
+MN1         bottom NMOS, beta4          0.42/0.15   -0.80
+MNF         NMOS feedback, beta6        1.5/0.15    -0.72
+MP1         top PMOS, beta1             1/0.15      -2.23
+MPF         PMOS feedback, beta5        0.42/0.15   -2.21
+==========  ==========================  ==========  ===============
+
+The PMOS slope is 2.79 times the NMOS slope at these sizes, not the factor
+of 2 that the 0.35 um design assumed. The same bench prints the ratio at
+the slow and fast corners in every sign-off run.
+
+2 Conventional Schmitt inverter
+===============================
+
+For the conventional Schmitt inverter, "Design of Time-to-Digital Converter
+for Precision Control" (section III, equation 2) balances the two threshold
+slopes when
+
+    sqrt(b4/b6) / (1 + sqrt(b4/b6)) = k * sqrt(b1/b5) / (1 + sqrt(b1/b5))
+
+with k the ratio of the PMOS to the NMOS threshold slope, which the paper
+takes as 2. With k = 2.79 and b4/b6 = 0.28 as drawn, the balance asks for
+b1/b5 = 0.020, a feedback PMOS fifty times stronger than the input PMOS.
+The bench prints this figure as ``beta1_beta5_balanced``. Such a ratio cannot
+be drawn at a sensible input capacitance, so, as in the paper, the feedback
+devices return to two reference voltages instead of the rails.
+
+3 Modified Schmitt inverter
+===========================
+
+With the feedback devices on ``vrefh`` and ``vrefl`` (the paper's equations 3
+and 4), both thresholds depend on the same term VDD - Vtp - Vtn, so the ratio
+k drops out of the balance to first order. The ratios are then chosen for
+what they control:
+
+* MNF is wide (b4/b6 = 0.28), so ``vrefh`` holds the bottom node while the
+  input rises and sets the high threshold, which sets most of the shrink.
+* MPF is narrow (b1/b5 = 2.38), so the low threshold stays close to that of
+  a plain inverter and adds little shrink of its own.
+
+The paper's analysis holds the rise and fall times constant over temperature.
+On SKY130 they are not, and at a fixed ``vrefh`` the shrink grows with
+temperature. The reference therefore gives ``vrefh`` a negative slope of
+about 1 mV/K, which pulls the high threshold down as the edges slow. The
+lsb_temp bench shows the result (section 4).
+
+4 Result
+========
+
+The table below gives the loaded LSB of line A against temperature at
+typical process and supply, from
+``signoff sim signoff/trops.toml lsb_temp --corner tt``, with ``vrefh`` at
+each temperature.
+
+===============  ==========  ==========  ==========  ==========  ==========
+Temperature      -20 C       0 C         27 C        60 C        100 C
+===============  ==========  ==========  ==========  ==========  ==========
+LSB (ps)         45.56       47.05       47.56       46.81       44.77
+vrefh (V)        0.854       0.832       0.802       0.767       0.728
+===============  ==========  ==========  ==========  ==========  ==========
+
+The largest deviation from 27 C is 5.85%, within the 6% limit of the
+specification but not within the 3% stretch goal. The residual is a
+parabola, as the paper also reports, so a steeper ``vrefh`` slope would
+trade the cold end against the hot end without flattening the curve.
