@@ -1,16 +1,15 @@
 TROPS logic in d_cosim, smoke test
-* ============================================================================
-* logic_cosim_smoke.sp
-* trops_logic through d_cosim with a crude core
-* ============================================================================
+* ------------------------------------------------------------------------------
+* logic_cosim_smoke.sp  trops_logic through d_cosim with a crude core
+* ------------------------------------------------------------------------------
 
 .param vsup = 1.8
 
 vdd vdd 0 {vsup}
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Logic
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 alogic [clk rst_n start busy ovr q8 q7 q6 q5 q4 q3 q2 q1]
 +      [arm clear ready done valid ovf code8 code7 code6 code5 code4 code3 code2 code1 code0]
 +      trops_logic_cosim
@@ -21,9 +20,9 @@ aclock vdd clk clock_50m
 .model clock_50m d_osc cntl_array=[0 2] freq_array=[50meg 50meg]
 +      duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
 
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * Bench and core emulation
-* ----------------------------------------------------------------------------
+* ------------------------------------------------------------------------------
 * The core is reduced to PWL sources. After arm rises, the pulse ends at
 * 110 ns (busy), q8 falls twice (two laps), and the last lap stops after
 * cell 3, so the code must be 16 * 2 + 3 = 35.

@@ -1,0 +1,73 @@
+# TROPS
+
+TROPS is a cyclic pulse-shrinking time-to-digital converter for SKY130. It turns a pulse of 0.5 to 9.5 ns into a 9-bit code with a nominal LSB of 40 ps, untrimmed, and is meant for time-domain sensor readout chips where a sensor's discharge interval arrives as a pulse width. It carries the temperature-compensated Schmitt-trigger cell of "Design of Time-to-Digital Converter for Precision Control" (S. F. Lin, C. W. Lin, 0.35 um 3.3 V CMOS) to the 1.8 V devices of SKY130.
+
+The pulse circulates through sixteen shrinking cells, line A and line B, closed by an input gate. Each cell narrows it by one LSB. A lap counter counts the complete laps, and eight flip-flops clocked by the taps of line A and reset by those of line B record how far the pulse got in its last lap. The code is 16 times the laps plus the Johnson code of the flip-flops.
+
+## 1 Block diagram
+
+Everything left of the flip-flops runs from `vdda`, which carries 21.6 pF of cap_mim_m3_1.
+
+```
+               trops_bias ── vrefh, vrefl ──► every cell
+                                                         taps d1..d16
+pulse_in ─► trops_gate ─► c1 … c8 (line A) ─► c9 … c16 (line B) ─┐    │
+ arm ─────►  stretch │ ▲                                         │    ▼
+ clear ───►          │ └────────────── loop (d16) ◄──────────────┘  trops_flops
+                     └─► busy, ovr         d1..d8 set, d9..d16 reset (edges) ─► q[8:1]
+ trops_logic (SystemVerilog): control, lap counter on q[8] falling, Johnson decoder ─► code[8:0]
+```
+
+The blocks are listed in the table below.
+
+| Block | View | Contents |
+|---|---|---|
+| trops_schmitt | xschem | modified Schmitt inverter, feedback devices on `vrefh` and `vrefl` |
+| trops_cell | xschem | Schmitt inverter, two inverters, output inverter, tap buffer |
+| trops_bias | xschem | VGS/R self-biased reference with start-up, `vrefh` and `vrefl` followers |
+| trops_gate | xschem | 0.4 ns stretch, injection and busy latches, 260-stage width-neutral delay, over-range latch |
+| trops_flop | xschem | flip-flop set and reset by identical one-shots on the rising edges of its two inputs |
+| trops_line_a, trops_line_b | SPICE | eight cells each with a dummy cell at each end, line A with the reference |
+| trops_flops, trops_core | SPICE | eight flip-flops, the whole analog core with its decoupling |
+| trops_logic | SystemVerilog | conversion control, Gray-coded lap counter, Johnson decoder |
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Use
+
+One conversion at typical (tt, 1.8 V, 27 C) prints its code:
+
+    make conversion WIDTH=4
+
+The tests, the unit tests of the measurement scripts, the logic smoke test and the whole sign-off:
+
+    make check
+
+`make check` ends with `signoff run signoff/trops.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row that is not met yet and every part that is not built yet.
+
+## 4 Tools
+
+The project needs the tools below. `.ci/run` installs the Debian packages where they are missing and stops with a message where the PDK or `signoff` is missing.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command, which runs the benches and judges every row |
+| ngspice 45 with d_cosim and Icarus (`ivlng`) | every simulation, with the logic in d_cosim |
+| Icarus Verilog | builds `trops_logic` for d_cosim |
+| xschem | netlists the leaf schematics |
+| sky130A under `PDK_ROOT` | device models and sky130_fd_sc_hd SPICE |
+| Python 3 (standard library only) | command benches and their unit tests |
+
+## 5 Files
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics and symbols |
+| spice/ | lines, flip-flops, core and decoupling |
+| rtl/ | trops_logic |
+| benches/ | ngspice decks, command benches and the conversion readout |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| tests/ | unit tests, test cases, planted faults |
+| doc/ | design review, design failures, threshold tempcos |
