@@ -6,10 +6,12 @@ import sys
 
 import conversion
 
+WORKERS = 2
+
 # Two coarse conversions give the code against width. Steps of a quarter
 # LSB then cross fine codes 7 to 9 and the wrap from 15 to 1, one lap up.
 CALIBRATION_NS = (0.6, 1.6)
-CROSSINGS = ((22.5, 25.5), (30.5, 33.5))
+CROSSINGS = ((22.75, 25.25), (30.75, 33.25))
 STEPS_PER_LSB = 4
 
 
@@ -36,7 +38,7 @@ def main():
     header, netlist, folder, vdd = conversion.signoff_inputs()
     jobs = {f"cal{k}": conversion.deck_text(w, header, netlist, vdd)
             for k, w in enumerate(CALIBRATION_NS)}
-    calibration = conversion.run_many(folder, jobs)
+    calibration = conversion.run_many(folder, jobs, WORKERS)
     points = []
     for k, width in enumerate(CALIBRATION_NS):
         readout = calibration[f"cal{k}"]
@@ -51,7 +53,7 @@ def main():
     for s, widths in enumerate(spans):
         for k, width in enumerate(widths):
             jobs[f"span{s}_{k:02d}"] = conversion.deck_text(width, header, netlist, vdd)
-    results = conversion.run_many(folder, jobs)
+    results = conversion.run_many(folder, jobs, WORKERS)
 
     errors = 0
     total_bad = 0

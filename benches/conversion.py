@@ -182,6 +182,9 @@ def end_point_inl(widths, codes):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+# Every ngspice run holds about 1.2 GB of SKY130 models, and sign-off runs
+# eight benches side by side. Each bench therefore names a small fixed number
+# of runs at once, so that all of them together stay under 20 GB.
 
 def run_one(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
@@ -197,9 +200,8 @@ def run_one(folder, name, text):
     return parse_readout(output)
 
 
-def run_many(folder, jobs, workers=None):
+def run_many(folder, jobs, workers):
     """Run {name: deck text} side by side, one ngspice thread each."""
-    workers = workers or os.cpu_count() or 1
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run_one, folder, name, text): name

@@ -6,6 +6,8 @@ import sys
 
 import conversion
 
+WORKERS = 2
+
 # A pulse shorter than the loop is converted normally at typical, so the
 # 13 ns pulse passes either with ovf or with a valid code above full scale.
 # The held pulse stays high past the end of the frame.
@@ -31,7 +33,7 @@ def main():
     jobs = {"full_scale": conversion.deck_text(FULL_SCALE_NS, header, netlist, vdd)}
     for name, width in WIDTHS_NS.items():
         jobs[name] = conversion.deck_text(width, header, netlist, vdd)
-    results = conversion.run_many(folder, jobs)
+    results = conversion.run_many(folder, jobs, WORKERS)
 
     full_scale = results.pop("full_scale")
     if conversion.conversion_errors(full_scale):

@@ -6,6 +6,8 @@ import sys
 
 import conversion
 
+WORKERS = 1
+
 WIDTH_NS = 4.0
 PHASES_NS = (0.0, 2.5, 5.0, 7.5)
 
@@ -37,7 +39,7 @@ def main():
         name = f"phase{phase:.1f}".replace(".", "p")
         jobs[name] = conversion.deck_text(WIDTH_NS, header, netlist, vdd,
                                           aggressors(phase, vdd))
-    results = conversion.run_many(folder, jobs)
+    results = conversion.run_many(folder, jobs, WORKERS)
 
     errors = 0
     for name in jobs:

@@ -6,6 +6,8 @@ import sys
 
 import conversion
 
+WORKERS = 4
+
 WIDTHS_NS = (0.5, 2.75, 5.0, 7.25, 9.5)
 
 # Four offsets a quarter of the nominal 40 ps LSB apart, so that the mean
@@ -21,7 +23,7 @@ def main():
             name = f"w{width + offset:.3f}".replace(".", "p")
             jobs[name] = (width + offset,
                           conversion.deck_text(width + offset, header, netlist, vdd))
-    results = conversion.run_many(folder, {name: text for name, (_, text) in jobs.items()})
+    results = conversion.run_many(folder, {name: text for name, (_, text) in jobs.items()}, WORKERS)
 
     errors = 0
     means = []

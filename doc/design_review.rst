@@ -29,9 +29,10 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - Lap counter on q[8] falling. Transistor flip-flop whose clock and
        reset pass identical one-shots.
      - boundary tt, lsb tt
-     - Boundary steps, see section 2. The narrowest fired tap pulse is
-       60 ps at tt, the runt of the dying cell, below the flip-flop's 81 ps
-       set width, so the last cell's decision is a fixed offset of its tap.
+     - The narrowest fired tap pulse is 60 ps at tt, the runt of the dying
+       cell. That is far under 1.3 times the 0.15 ns clock width of
+       dfrtp_1, so the Liberty rule fails and trops_flop is used. No bad
+       step in the boundary row (section 2).
    * - R2
      - A single lap bit aliases at fast and ends a 9.5 ns conversion early.
      - high
