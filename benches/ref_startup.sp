@@ -5,6 +5,7 @@ TROPS ref_startup: reference start-up under a 10 us vdda ramp
 * ------------------------------------------------------------------------------
 
 .param vdd=1.8 vdda=1.8
+.include ../spice/trops_flops.spice
 .param ramp_start=1u ramp=10u
 
 * ------------------------------------------------------------------------------
@@ -14,6 +15,9 @@ TROPS ref_startup: reference start-up under a 10 us vdda ramp
 vvdda vdda_pin 0 pwl(0 0 {ramp_start} 0 {ramp_start + ramp} {vdda})
 rvdda vdda_pin vdda_pkg 0.5
 lvdda vdda_pkg vdda     1n
+vvdd  vdd_pin  0 pwl(0 0 {ramp_start} 0 {ramp_start + ramp} {vdd})
+rvdd  vdd_pin  vdd_pkg  0.5
+lvdd  vdd_pkg  vdd      1n
 rvss  vss      vss_pkg  0.5
 lvss  vss_pkg  0        1n
 
@@ -44,6 +48,10 @@ xcell17 vss out17 tap17 vrefh vrefl vdda vss trops_cell
 xcell18 vss out18 tap18 vrefh vrefl vdda vss trops_cell
 xcell19 vss out19 tap19 vrefh vrefl vdda vss trops_cell
 xcell20 vss out20 tap20 vrefh vrefl vdda vss trops_cell
+
+* the taps of sixteen cells drive the flip-flops on vdd, which ramps with vdda
+xflops tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++      vss q8 q7 q6 q5 q4 q3 q2 q1 vdd vss trops_flops
 
 * ------------------------------------------------------------------------------
 * Start-up

@@ -22,8 +22,8 @@ MPF         PMOS feedback, beta5        0.42/0.15   -2.21
 ==========  ==========================  ==========  ===============
 
 The PMOS slope is 2.79 times the NMOS slope at these sizes, not the factor
-of 2 that the 0.35 um design assumed. The same bench prints the ratio at
-the slow and fast corners in every sign-off run.
+of 2 that the 0.35 um design assumed. The bench has no row of its own, so
+``signoff run`` does not run it. ``signoff sim`` runs it at any corner.
 
 2 Conventional Schmitt inverter
 ===============================
