@@ -13,8 +13,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# KLU and a 50 ps step limit give the same codes as a 10 ps step at a
-# third of the time. At 100 ps the Icarus shim reports a time reversal.
+# KLU and a 50 ps step limit gave the same code as a 10 ps step for a 4 ns
+# pulse at typical, in a third of the time. At 100 ps the Icarus shim
+# reported a time reversal.
 #
 # The pulse enters a few cycles after ready. The frame of the specification
 # is 1 us, so a conversion that has not ended by then is a failure.
