@@ -89,3 +89,52 @@ Fix: the reset acts on the rising edge of d(8+i) through the same one-shot
 as the set. The flop_reset bench holds the reset tap high while a set edge
 arrives, at every corner, and the planted fault level_reset puts the level
 reset back to show that the bench catches it.
+
+8 Cell mismatch of the first cut
+================================
+
+In a hand run with the kit's mismatch models, the first-cut cell's shrink had
+7.9 ps sigma, which alone breaks the 3.5 ps spread of the seven cells of
+line A. The small L 0.5 delay stages made most of it, and the random width
+change of a delay chain grows with its delay at about 0.2 ps squared per ps
+for W 1.26 / 0.42 L 0.5 inverters, against 0.007 for W 20 / 6.7.
+
+Fix: the wide cell of commit 0e3d39d (about 2.6 ps sigma in the same hand
+run). It is not yet in the converter (note 11).
+
+9 Gate delay chain with 30 ps of random width change
+====================================================
+
+The 260-stage delay chain of the first-cut gate gives about 30 ps sigma of
+width change with mismatch (a hand run of 36 of its stages gave 11.8 ps).
+The gate adds that change once in every lap, so the lap bin would carry it
+into DNL.
+
+Fix: the cells carry the loop delay and the gate keeps a short chain of
+large stages. The gate designed for the wide cell gives 2.63 ps sigma
+(doc/corners.rst section 4). It is not yet in the converter.
+
+10 Reference droop under the wide cell
+======================================
+
+With the wide cell and the first-cut reference (3.3 pF on each output and a
+follower biased at about 1 uA), the lsb bench read 20.3 ps at fast against
+about 33 ps that the static sweep predicts at the same ``vrefh``. Every cell
+draws about 0.1 pC from ``vrefh`` in each pass of a pulse, and the reference
+droops through each edge.
+
+Fix: 20 pF of MIM to ``vdda`` on each output and 20 to 30 uA of bias in the
+process-tracking reference. The load drift within a train is still 4 to 13%
+(doc/corners.rst section 3).
+
+11 Whole-converter frames too slow for CI
+=========================================
+
+With the wide cell, one 9.5 ns frame at tt took 66.9 CPU minutes with a 1 ns
+step limit and a 0.1 fC charge tolerance, and with KLU the transient
+operating point failed at fast on a flip-flop's body node. CI cannot carry
+the five-corner rows at that cost.
+
+Fix: not made yet. The wide cell was taken back out of the converter (the
+revert after commit 0e3d39d) until the short gate, the step settings and the
+frame count of each row bring a frame near 2 CPU minutes.
