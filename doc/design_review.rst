@@ -7,7 +7,8 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through
 it. Ten findings (R1 to R10) were folded into the plan, and a second reading
-added the case C1. The table below gives each failing case, its severity, the
+added the case C1. R11 to R26 came from the plan's second review, and their
+rows give where each stands after the work recorded in doc/corners.rst. The table below gives each failing case, its severity, the
 fix, the run that covers it and the present result on the schematic. A run
 named as ``BENCH CORNER`` is ``signoff sim signoff/trops.toml BENCH --corner
 CORNER``, and every bench also runs in CI at the corners of its row.
@@ -102,6 +103,102 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - No wrong state at any corner. At fast, 9.5 ns converts to 326 and
        0.5 ns to 21, 29.5 ps a code against the 29.0 ps LSB, so no lap is
        lost. The fault level_reset restores a level reset and fails the row.
+   * - R11
+     - The LSB leaves its window at slow (75.1 ps against 60).
+     - high
+     - Wide cell and a reference that follows process.
+     - lsb at every corner, vrefh_sweep
+     - Open. The first cut is still in the converter. The wide cell with the tracking reference gave 30.5 to 59.7 ps over the five corners (doc/corners.rst section 3).
+   * - R12
+     - The first-cut cell saturates near 32 ps at fast.
+     - high
+     - Largest shrink 36 ps or more at fast before the reference is designed.
+     - vrefh_sweep fast and skew_fast
+     - Met by the wide cell in its own deck, 38.8 ps at fast and 50.2 ps at skew_fast. Not in the converter yet.
+   * - R13
+     - The supply cancellation holds at DC only.
+     - high
+     - vrefh decoupled to vdda, AC deck of the reference.
+     - supply_noise, AC deck
+     - Open. The tracking reference decouples both outputs to vdda with 20 pF. No AC deck yet.
+   * - R14
+     - Droop of vrefh matters more at tt and slow.
+     - medium
+     - Last shrink of a train within 0.5% of the first.
+     - lsb at every corner
+     - Open. The tracking reference drifts 4 to 13% within a train (doc/corners.rst section 3).
+   * - R15
+     - CI does not fit a two-core machine.
+     - high
+     - 2 CPU minutes a frame, 200 CPU minutes a run.
+     - .ci/run
+     - Open. .ci/run prints its CPU time. A frame with the wide cell took up to 67 CPU minutes.
+   * - R16
+     - The gate's width change is over budget at both extreme corners.
+     - medium
+     - Short gate of large stages, mismatch run.
+     - loop at every corner, gate_mismatch
+     - Open. The gate for the wide cell gives 2.63 ps sigma, but +3.3 ps at fast and +3.4 ps at slow (doc/corners.rst section 4).
+   * - R17
+     - The narrowest tap pulse is a runt.
+     - medium
+     - boundary and overrange at every corner.
+     - boundary, overrange
+     - Open. Both rows run at tt only.
+   * - R18
+     - The shrink follows the NMOS and PMOS skew.
+     - high
+     - Skewed corners in the limits, reference that follows the skew.
+     - lsb and lsb_supply at five corners
+     - Open for the LSB. lsb_supply_sens is met at skew_fast (0.030 %/mV) and skew_slow (0.140 %/mV).
+   * - R19
+     - The lsb deck reads more than the converter's cells shrink.
+     - medium
+     - Eight cells of line A driven as in the loop, line B printed.
+     - lsb
+     - Open. The deck was rewritten that way for the wide cell's attempts, and goes in with it.
+   * - R20
+     - The gate seemed to lose width in the running converter (withdrawn).
+     - none
+     - None, the step limit made it.
+     - lap trace
+     - Withdrawn in the plan's review.
+   * - R21
+     - Skewed corners at mid supply miss the low end.
+     - high
+     - skew_fast and skew_slow are corners of the limits.
+     - every row held at all corners
+     - The limits are copied. The first cut gives 21.0 and 95.2 ps there.
+   * - R22
+     - Rows held at every corner skipped the skewed corners.
+     - medium
+     - Every row of the own configuration names its corners.
+     - signoff run
+     - The limits' rows run at five corners. supply_noise cannot end a conversion at skew_fast and skew_slow with the first cut (pending).
+   * - R23
+     - The gate's loss was budgeted against itself.
+     - medium
+     - Absolute plus or minus 2 ps at every width.
+     - loop
+     - Open, as R16.
+   * - R24
+     - The CI budget does not add up.
+     - medium
+     - Table of CPU minutes per row.
+     - .ci/run
+     - Open. CPU time is now printed.
+   * - R25
+     - The stretch opens an over-range window.
+     - high
+     - ovr also set while the stretched pulse is injected.
+     - loop, overrange
+     - Designed in the gate for the wide cell (ovr_stretch_set 1 at tt, fast and skew_slow). Not in the converter yet.
+   * - R26
+     - The conversion decks' step limit is too coarse.
+     - high
+     - Step record of every bench.
+     - make target
+     - Open. The gate's loop deck moves 0.39 ps at tt when its 5 ps limit is halved, over a tenth of its margin.
 
 2 Own rows
 ==========
