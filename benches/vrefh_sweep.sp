@@ -18,7 +18,7 @@ vvss  vss  0 0
 vvrefh vrefh 0 {vrefh_set}
 vvrefl vrefl 0 {vdda - vrefl_drop}
 
-* pulse through the input buffer and a driving cell, as cell 1 sees the gate
+* pulse through the input buffer and a driving cell, so cell 1 sees a cell's edges
 vsource source 0 pwl(0 0 2n 0 {2n+edge} {vdd} {2n+width} {vdd} {2n+width+edge} 0)
 xdriver source vss vss vdd vdd line_in sky130_fd_sc_hd__buf_2
 xc0 line_in a0 d0 vrefh vrefl vdda vss trops_cell
@@ -51,8 +51,14 @@ foreach millivolts 200 300 400 500 600 700 800 900 1000 1100 1200
   tran 10p 22n 0 $&step_limit
   meas tran supply find v(vdda) at=1n
   let half = supply/2
+  let w_in = -1
+  let w_out = -1
   meas tran w_in  trig v(a0) val=half rise=1 targ v(a0) val=half fall=1
   meas tran w_out trig v(a8) val=half rise=1 targ v(a8) val=half fall=1
+  if w_in lt 0 or w_out lt 0
+    echo "Error: the pulse did not pass eight cells at vrefh $millivolts mV"
+    quit 1
+  end
   let shrink = (w_in - w_out)/8*1e12
   echo "shrink_ps_at_$millivolts = $&shrink"
 end

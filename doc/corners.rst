@@ -44,7 +44,9 @@ The vrefh_sweep bench drives eight cells from a ninth, as the gate drives
 cell 1, loads them with the next cell and the flip-flops, and forces
 ``vrefh``, with ``vrefl`` at ``vdda`` - 0.6 V. The table below gives the
 shrink per cell of a 4 ns pulse (``signoff sim signoff/trops.toml
-vrefh_sweep --corner CORNER``, cell of commit 0e3d39d).
+vrefh_sweep --corner CORNER``, cell of commit 0e3d39d, 5 ps step limit).
+The bench runs on ideal supplies, without the package of the converter, and
+its figures have not yet been checked with the step limit halved.
 
 =============  =====  =====  =====  =====  =====  =====  =====  =====
 ``vrefh`` (V)  0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2
@@ -90,11 +92,13 @@ diode sizes and bias currents (hand runs of ten cells driven by an eleventh
 on ideal supplies), and then run in the lsb bench. The table below gives two
 attempts, both with a core current of about 3 uA (RP L 24.7), RA L 72.6, an
 lvt follower of W 60 L 4 biased at about 21 uA and an lvt PMOS diode of
-W 30 L 1. They differ only in the diode's bias. The lsb bench drives cell 1
-from a driver cell, as the gate's copy of a cell's output stage does, and
-prints the mean shrink of cells 1 to 8 on the last of twenty 4 ns pulses
-(``signoff sim signoff/trops.toml lsb --corner CORNER``, working tree on the
-cell of 0e3d39d with the bias written into xschem/trops_bias.sch).
+W 30 L 1. They differ only in the diode's bias. Both were run through
+``signoff sim signoff/trops.toml lsb --corner CORNER`` on a working tree that
+held the cell of 0e3d39d, this reference in xschem/trops_bias.sch and an lsb
+deck changed to drive cell 1 from a driver cell and to print the mean shrink
+of cells 1 to 8 on the last of twenty 4 ns pulses, with a 10 ps step limit.
+Neither that reference nor that deck is committed, and the figures were not
+checked with the step limit halved.
 
 ==========  ===========================  ===========================
 Corner      Diode bias 9 uA (ps, drift)  Diode bias 30 uA (ps, drift)
@@ -118,7 +122,7 @@ changed it by 0.054 %/mV of supply.
 4 Input gate for the wide cell
 ==============================
 
-A gate for the wide cell was designed on a branch: the recirculation and mux
+A gate for the wide cell was designed on branch ``gate`` (commit b20a17f): the recirculation and mux
 NANDs at W 16/16, 104 stages of W 16/8 L 0.15, copies of a cell's slow stage
 and output inverter so that cell 1 is driven as by a neighbour, and a delay
 path fed from ``vdda`` through 3 ohm with 40 pF of its own decoupling. The
