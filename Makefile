@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists rtl check unit conversion signoff clean
+.PHONY: all netlists rtl check unit conversion signoff steprecord laptrace framecost crossings clean
 all: netlists rtl
 
 include rtl/rtl.mk
@@ -46,6 +46,28 @@ conversion: all
 
 signoff: all
 	signoff run signoff/trops.toml
+
+# ------------------------------------------------------------------------------
+# Recorded runs, outside CI (doc/step_record.rst, doc/cpu_budget.rst, doc/crossings.rst)
+# ------------------------------------------------------------------------------
+# BENCHES picks some benches of the step record, default all of them.
+
+BENCHES ?=
+
+steprecord: all
+	python3 benches/steprecord.py $(BENCHES)
+
+laptrace: all
+	signoff sim signoff/trops.toml laptrace --corner tt,fast --out build/laptrace/corners
+	signoff sim signoff/trops.toml laptrace --corner tt --at temp=100 --out build/laptrace/hot
+
+framecost: all
+	python3 benches/framecost.py
+
+CROSSINGS := slow_cold,fast_hot_low,slow_passives_low,fast_passives_high,sf_hot,fs_hot
+
+crossings: all
+	signoff sim signoff/crossings.toml lsb loop flop_reset ref_startup --corner $(CROSSINGS) --out build/crossings -j 3
 
 check: all unit build/tests/logic_cosim_smoke.log
 	signoff run signoff/trops.toml

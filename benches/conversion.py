@@ -7,16 +7,22 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# KLU and a 50 ps step limit gave the same code as a 10 ps step for a 4 ns
-# pulse at typical, in a third of the time. At 100 ps the Icarus shim
-# reported a time reversal.
-#
+# Step settings of every whole-converter deck. The step record (make
+# steprecord, doc/step_record.rst) runs a deck at its step limit and at half
+# of it. SIGNOFF_STEP_LIMIT, which signoff sim --at step_limit=... sets,
+# replaces the limit there. At 100 ps the Icarus shim reported a time
+# reversal.
+STEP_OPTIONS = "option klu"
+STEP_LIMIT = "50p"
+STEP_LIMIT_FORM = re.compile(r"^\d+(\.\d+)?[pn]$")
+
 # The pulse enters a few cycles after ready. The frame of the specification
 # is 1 us, so a conversion that has not ended by then is a failure.
 PULSE_AT_NS = 120.0
@@ -34,12 +40,51 @@ class ConversionError(Exception):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck_text(width_ns, header, netlist, vdd, extra=""):
+def step_limit():
+    """The deck's step limit, or the one that the step record asks for."""
+    limit = os.environ.get("SIGNOFF_STEP_LIMIT", STEP_LIMIT)
+    if not STEP_LIMIT_FORM.match(limit):
+        raise ConversionError(f"step limit must read like 25p or 0.5n, got {limit!r}")
+    return limit
+
+
+def limit_ps(limit):
+    """A step limit such as 25p or 0.5n in ps."""
+    if not STEP_LIMIT_FORM.match(limit):
+        raise ConversionError(f"step limit must read like 25p or 0.5n, got {limit!r}")
+    return float(limit[:-1]) * (1000.0 if limit.endswith("n") else 1.0)
+
+
+def lap_trace(half, laps=40):
+    """Control lines that print the width at gate_out and loop on every pass."""
+    return f"""
+* lap trace: the width of every pass at the gate's output and at the loop return
+let lap = 1
+while lap le {laps}
+  let w_gate = -1
+  let w_loop = -1
+  meas tran w_gate trig v(xcore.gate_out) val={half} rise=$&lap targ v(xcore.gate_out) val={half} fall=$&lap
+  meas tran w_loop trig v(xcore.loop) val={half} rise=$&lap targ v(xcore.loop) val={half} fall=$&lap
+  if w_gate le 0
+    break
+  end
+  let w_gate_ps = w_gate*1e12
+  let w_loop_ps = w_loop*1e12
+  echo "# lap $&lap gate_out_ps $&w_gate_ps loop_ps $&w_loop_ps"
+  let lap = lap + 1
+end
+"""
+
+
+def deck_text(width_ns, header, netlist, vdd, extra="", trace=False):
     """One conversion of a pulse of width_ns, read out when done rises."""
     if not width_ns > 0:
         raise ConversionError(f"pulse width must be positive, got {width_ns}")
+    limit = step_limit()
+    trace_saves = ".save v(xcore.gate_out) v(xcore.loop)" if trace else ""
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     half = vdd / 2
+    trace_lines = lap_trace(half) if trace else ""
     taps = " ".join(f"xcore.d{i}" for i in range(1, 17))
     bits = " ".join(f"c{i}" for i in range(9))
     return f"""TROPS conversion of a {width_ns:g} ns pulse
@@ -56,12 +101,13 @@ vpulse pulse_source 0 pwl(0 0 {PULSE_AT_NS}n 0 {PULSE_AT_NS + 0.1}n {vdd}
 {extra}
 .save v(done_a) v(valid_a) v(ovf_a) v(arm) {" ".join(f"v({b})" for b in bits.split())}
 .save {" ".join(f"v({t})" for t in taps.split())}
+{trace_saves}
 
 .control
 set num_threads=1
-option klu
+{STEP_OPTIONS}
 stop when v(done_a) > 0.9
-tran 10p {FRAME_END_NS}n 0 50p
+tran 10p {FRAME_END_NS}n 0 {limit}
 
 let t_done = -1
 let t_disarm = -1
@@ -112,6 +158,7 @@ echo "ovf = $&conversion_ovf"
 echo "t_done_ns = $&t_done_ns"
 echo "t_disarm_ns = $&t_disarm_ns"
 echo "t_last_tap_ns = $&t_last_tap_ns"
+{trace_lines}
 .endc
 
 .end
@@ -121,6 +168,27 @@ echo "t_last_tap_ns = $&t_last_tap_ns"
 # ------------------------------------------------------------------------------
 # Readout
 # ------------------------------------------------------------------------------
+
+LAP = re.compile(r"^# lap (\d+) gate_out_ps (\S+) loop_ps (\S+)\s*$")
+
+
+def parse_laps(text):
+    """[(gate_out width, loop width)] in ps for every pass, from a traced run."""
+    laps = []
+    for line in text.splitlines():
+        match = LAP.match(line.strip())
+        if match:
+            number, gate, loop = match.groups()
+            if int(number) != len(laps) + 1:
+                raise ConversionError(f"lap {number} out of order")
+            try:
+                laps.append((float(gate), float(loop)))
+            except ValueError:
+                raise ConversionError(f"unreadable lap: {line.strip()}") from None
+    if not laps:
+        raise ConversionError("the trace holds no lap")
+    return laps
+
 
 def parse_readout(text):
     """Figures of one conversion from its ngspice output."""
@@ -210,6 +278,13 @@ def run_many(folder, jobs, workers):
         for future in concurrent.futures.as_completed(futures):
             results[futures[future]] = future.result()
     return results
+
+
+def print_cpu():
+    """CPU minutes of this bench's finished ngspice runs, as a comment line."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# cpu {(usage.ru_utime + usage.ru_stime) / 60:.1f} min, "
+          f"largest run {usage.ru_maxrss / 1e6:.2f} GB")
 
 
 def signoff_inputs():

@@ -5,6 +5,9 @@ TROPS flop_reset: set edge while the reset tap is still high
 * ------------------------------------------------------------------------------
 
 .param vdd=1.8 vdda=1.8
+* Largest time step, halved by the step record (make steprecord).
+.param step_limit=10p
+.csparam step_limit={step_limit}
 
 * A wide pulse holds the reset tap d(8+i) high for most of a lap. The next
 * set edge on d(i) comes while it is still high, and must set the flip-flop.
@@ -35,7 +38,7 @@ cw_q q 0 2f
 
 .control
 set num_threads=1
-tran 10p 56n
+tran 10p 56n 0 $&step_limit
 
 * expected q at each sample time
 let sample_times = vector(6)

@@ -10,6 +10,9 @@ TROPS loop: loop delay and width change of the input gate
 .include ../spice/trops_decap.spice
 
 .param vdd=1.8 vdda=1.8
+* Largest time step, halved by the step record (make steprecord).
+.param step_limit=5p
+.csparam step_limit={step_limit}
 .param width=2n start=23n edge=100p
 .param gap=200n
 
@@ -81,7 +84,7 @@ option klu
 
 alterparam width = 40n
 reset
-tran 10p 50n
+tran 10p 50n 0 $&step_limit
 meas tran half find v(vdda) at=22n
 meas tran half_vdd find v(vdd) at=22n
 let level = half/2
@@ -103,7 +106,7 @@ alterparam gap = 1.5n
 let stop_time = 23n + 1.6*$pass + 4.3n + 1n
 set stop_time = "$&stop_time"
 reset
-tran 10p $stop_time
+tran 10p $stop_time 0 $&step_limit
 meas tran half find v(vdda) at=22n
 meas tran half_vdd find v(vdd) at=22n
 let level = half/2
@@ -147,7 +150,7 @@ set width = "$&width"
 set stop_time = "$&stop_time"
 alterparam width = $width
 reset
-tran 10p $stop_time
+tran 10p $stop_time 0 $&step_limit
 meas tran half find v(vdda) at=22n
 meas tran half_vdd find v(vdd) at=22n
 let level = half/2
@@ -178,7 +181,7 @@ set width_min4 = "$&width"
 set stop_time = "$&stop_time"
 alterparam width = $width_min4
 reset
-tran 10p $stop_time
+tran 10p $stop_time 0 $&step_limit
 meas tran half find v(vdda) at=22n
 let level = half/2
 meas tran width_loop trig v(loop) val=level rise=1 targ v(loop) val=level fall=1
@@ -196,7 +199,7 @@ foreach node xla.a1 xla.a2 xla.a3 xla.a4 xla.a5 xla.a6 xla.a7 line_mid
 end
 if narrowest ge 1
   echo "Error: the recirculated pulse left no pulse in line A"
-  stop
+  quit 1
 end
 let change_min4 = (width_out - width_loop)*1e12
 let loop_min4 = width_loop*1e12
@@ -221,7 +224,7 @@ while $found eq 0
   let stop_time = 23n + $gate_delay + $lap + $width + 1n
   set stop_time = "$&stop_time"
   reset
-  tran 10p $stop_time
+  tran 10p $stop_time 0 $&step_limit
   meas tran half find v(vdda) at=22n
   let level = half/2
   meas tran loop_peak max v(loop) from=23n to=$stop_time
@@ -234,7 +237,7 @@ while $found eq 0
     set width = "$&width"
     if $tries gt 2
       echo "Error: no pulse reached the loop near the minimum width"
-      stop
+      quit 1
     end
   end
 end

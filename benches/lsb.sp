@@ -5,6 +5,9 @@ TROPS lsb: shrink per cell of line A under a full-scale pulse train
 * ------------------------------------------------------------------------------
 
 .param vdd=1.8 vdda=1.8
+* Largest time step, halved by the step record (make steprecord).
+.param step_limit=5p
+.csparam step_limit={step_limit}
 .include line_fixture.spice
 
 * Twenty 4 ns pulses at the fast loop period load the reference as a
@@ -18,7 +21,7 @@ TROPS lsb: shrink per cell of line A under a full-scale pulse train
 set num_threads=1
 
 * pulse train
-tran 10p 250n
+tran 10p 250n 0 $&step_limit
 meas tran half find v(vdda) at=4n
 let level = half/2
 meas tran first_in  trig v(xla.a1) val=level rise=1  targ v(xla.a1) val=level fall=1
@@ -38,7 +41,7 @@ echo "load_drift_pct = $&drift_pct"
 alterparam width=0.45n
 alterparam period=200n
 reset
-tran 10p 14n
+tran 10p 14n 0 $&step_limit
 meas tran half find v(vdda) at=4n
 let level = half/2
 let narrowest = 1

@@ -5,6 +5,9 @@ TROPS lsb_supply: LSB of line A under load from 1.7 to 1.9 V
 * ------------------------------------------------------------------------------
 
 .param vdd=1.8 vdda=1.8
+* Largest time step, halved by the step record (make steprecord).
+.param step_limit=5p
+.csparam step_limit={step_limit}
 .include line_fixture.spice
 
 .save v(vdda) v(xla.a1) v(la_out)
@@ -24,7 +27,7 @@ while index lt 3
   alterparam vdd = $&supply
   alterparam vdda = $&supply
   reset
-  tran 10p 250n
+  tran 10p 250n 0 $&step_limit
   meas tran half find v(vdda) at=4n
   let level = half/2
   meas tran last_in  trig v(xla.a1) val=level rise=20 targ v(xla.a1) val=level fall=20

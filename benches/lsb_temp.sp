@@ -5,6 +5,9 @@ TROPS lsb_temp: LSB of line A under load from -20 to 100 C
 * ------------------------------------------------------------------------------
 
 .param vdd=1.8 vdda=1.8
+* Largest time step, halved by the step record (make steprecord).
+.param step_limit=5p
+.csparam step_limit={step_limit}
 .include line_fixture.spice
 
 .save v(vdda) v(xla.a1) v(la_out) v(vrefh)
@@ -26,7 +29,7 @@ while index lt 5
   let celsius = temps[index]
   reset
   option temp = $&celsius
-  tran 10p 250n
+  tran 10p 250n 0 $&step_limit
   meas tran half find v(vdda) at=4n
   let level = half/2
   meas tran last_in  trig v(xla.a1) val=level rise=20 targ v(xla.a1) val=level fall=20

@@ -5,6 +5,9 @@ TROPS ref_startup: reference start-up under a 10 us vdda ramp
 * ------------------------------------------------------------------------------
 
 .param vdd=1.8 vdda=1.8
+* Largest time step, halved by the step record (make steprecord).
+.param step_limit=20n
+.csparam step_limit={step_limit}
 .include ../spice/trops_flops.spice
 .param ramp_start=1u ramp=10u
 
@@ -60,7 +63,7 @@ xflops tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap1
 .control
 set num_threads=1
 save v(vrefh) v(vrefl)
-tran 10n 15u 0 20n
+tran 10n 15u 0 $&step_limit
 
 * Every measure starts negative, and a failed one keeps that value, so the run
 * quits with an error instead of printing it.

@@ -1,0 +1,193 @@
+=============
+Step record
+=============
+
+The converter's figures are differences of edge times far smaller than a
+time step, so every bench is run at its own step limit and at half of it,
+at tt, at fast and at tt and 100 C. A figure passes when it moves by less
+than a tenth of its margin to the nearer limit of its row. Figures that no
+row judges take the budgets of the design (lsb load drift within 0.5%, the
+gate's width change within 2 ps either way at every width, largest shrink at
+least 36 ps, and a per-cell shrink inside the running converter of 28 to
+60 ps). A figure that already misses its row or budget has no margin, and is
+marked "row missed" with its move.
+
+The tables below are the output of ``make steprecord`` (benches/steprecord.py,
+which runs ``signoff sim`` at each point), pasted unchanged. ``make steprecord
+BENCHES="lsb loop"`` records some benches, and ``python3 benches/steprecord.py
+--limit 5p`` starts from another limit than the deck's own. All runs were made
+on the working tree that became the commit holding this file, with the
+first-cut cell, gate and reference.
+
+1 Block benches at their former limits
+======================================
+
+Before this record the block decks gave no step limit, so ngspice took the
+10 ps print step as the limit (20 ns for the start-up deck, 5 ps for the
+``vrefh`` sweep). The first table starts the lsb, lsb_temp, lsb_supply, loop
+and flop_reset decks at 10 ps (``--limit 10p``), and the second gives the
+start-up deck and the sweep at their own limits.
+
+.. code-block:: text
+
+   ==========  =========  ==========================  =============  ============  =========  ===============  ==========
+   Bench       Point      Figure                      Step limit     Half          Moved      Tenth of margin  Result
+   ==========  =========  ==========================  =============  ============  =========  ===============  ==========
+   lsb         tt         lsb_ps                      10p: 47.55     5p: 47.83     +0.277     1.24             pass
+   lsb         tt         load_drift_pct              10p: -0.1281   5p: -0.1217   +0.0064    0.0372           pass
+   lsb         fast       lsb_ps                      10p: 28.97     5p: 29.29     +0.323     0.0966           FAIL
+   lsb         fast       load_drift_pct              10p: -0.01677  5p: -0.07847  -0.0617    0.0483           FAIL
+   lsb         tt, 100 C  lsb_ps                      10p: 44.77     5p: 44.9      +0.13      1.52             pass
+   lsb         tt, 100 C  load_drift_pct              10p: -0.0421   5p: -0.06836  -0.0263    0.0458           pass
+   lsb_temp    tt         lsb_temp_dev_pct            10p: 5.851     5p: 6.126     +0.275     0.0149           FAIL
+   lsb_temp    fast       lsb_temp_dev_pct            10p: 6.412     5p: 5.869     -0.543     -0.0412          row missed
+   lsb_supply  tt         lsb_supply_sens_pct_per_mv  10p: 0.08584   5p: 0.08305   -0.00279   0.0114           pass
+   lsb_supply  fast       lsb_supply_sens_pct_per_mv  10p: 0.09612   5p: 0.09518   -0.000931  0.0104           pass
+   lsb_supply  tt, 100 C  lsb_supply_sens_pct_per_mv  10p: 0.06166   5p: 0.06117   -0.00049   0.0138           pass
+   loop        tt         loop_delay_ns               10p: 16.01     5p: 15.96     -0.0465    0.501            pass
+   loop        tt         gate_width_change_ps        10p: 0.774     5p: 0.515     -0.259     0.123            FAIL
+   loop        fast       loop_delay_ns               10p: 12.11     5p: 12.04     -0.0653    0.111            pass
+   loop        fast       gate_width_change_ps        10p: 2.633     5p: 2.541     -0.092     -0.0633          row missed
+   loop        tt, 100 C  loop_delay_ns               10p: 16.73     5p: 16.68     -0.0483    0.573            pass
+   loop        tt, 100 C  gate_width_change_ps        10p: 0.585     5p: -0.2864   -0.871     0.142            FAIL
+   flop_reset  tt         wrong_states                10p: 0         5p: 0         +0         0                pass
+   flop_reset  fast       wrong_states                10p: 0         5p: 0         +0         0                pass
+   flop_reset  tt, 100 C  wrong_states                10p: 0         5p: 0         +0         0                pass
+   ==========  =========  ==========================  =============  ============  =========  ===============  ==========
+
+   step_record_failures = 5
+
+.. code-block:: text
+
+   ===========  =========  =================  ===========  ===========  ======  ===============  ==========
+   Bench        Point      Figure             Step limit   Half         Moved   Tenth of margin  Result
+   ===========  =========  =================  ===========  ===========  ======  ===============  ==========
+   ref_startup  tt         startup_us         20n: 0.8249  10n: 0.8249  +4e-05  0.118            pass
+   ref_startup  fast       startup_us         20n: 0.4959  10n: 0.4959  +1e-05  0.15             pass
+   ref_startup  tt, 100 C  startup_us         20n: 0.9824  10n: 0.9824  +0      0.102            pass
+   vrefh_sweep  tt         shrink_ps_at_1200  5p: 57.81    2.5p: 57.94  +0.124  2.18             pass
+   vrefh_sweep  fast       shrink_ps_at_1200  5p: 32.47    2.5p: 32.6   +0.135  -0.353           row missed
+   vrefh_sweep  tt, 100 C  shrink_ps_at_1200  5p: 73.64    2.5p: 73.76  +0.119  3.76             pass
+   ===========  =========  =================  ===========  ===========  ======  ===============  ==========
+
+   step_record_failures = 0
+
+The lsb deck at fast (its LSB and its load drift), the LSB deviation over
+temperature and the loop deck's gate change at tt and at tt and 100 C fail
+at 10 ps. The lsb_temp deck sets its own temperatures, so it has no hot
+point (its first runs at 100 C gave the tt figures exactly). At 5 ps the LSB
+deviation over -20 to 100 C reads 6.13%, over the 6% row, which the 10 ps
+step had shown as met with 5.85%. The gate change at fast is over its 2 ps
+budget at both limits, as finding R16 says, and the largest shrink of the
+first-cut cell at fast is under its 36 ps budget at both.
+
+2 Block benches at 5 ps
+=======================
+
+The lsb, lsb_temp, lsb_supply and loop decks now run at 5 ps. The record of
+the lsb deck at 5 ps against 2.5 ps follows.
+
+.. code-block:: text
+
+   =====  =========  ==============  ============  ==============  ========  ===============  ======
+   Bench  Point      Figure          Step limit    Half            Moved     Tenth of margin  Result
+   =====  =========  ==============  ============  ==============  ========  ===============  ======
+   lsb    tt         lsb_ps          5p: 47.83     2.5p: 47.89     +0.0586   1.22             pass
+   lsb    tt         load_drift_pct  5p: -0.1217   2.5p: -0.1186   +0.00312  0.0378           pass
+   lsb    fast       lsb_ps          5p: 29.29     2.5p: 29.36     +0.0663   0.129            pass
+   lsb    fast       load_drift_pct  5p: -0.07847  2.5p: -0.08898  -0.0105   0.0422           pass
+   lsb    tt, 100 C  lsb_ps          5p: 44.9      2.5p: 44.92     +0.0226   1.51             pass
+   lsb    tt, 100 C  load_drift_pct  5p: -0.06836  2.5p: -0.06959  -0.00124  0.0432           pass
+   =====  =========  ==============  ============  ==============  ========  ===============  ======
+
+   step_record_failures = 0
+
+The lsb deck passes at all three points. The lsb_temp, lsb_supply and loop
+decks have no record of 5 ps against 2.5 ps yet.
+
+3 Whole converter, lap by lap
+=============================
+
+``make laptrace`` converts one 9.5 ns pulse and prints the width at
+``gate_out`` and at ``loop`` on every pass. From them it prints the mean
+shrink per cell of the sixteen cells and the smallest and largest change of
+width across the gate between one pass and the next. The code is recorded
+without a margin, because the function rows judge the end-point INL and the
+range, and not one code. The trace stands for every whole-converter bench,
+whose frames are the same deck. The tables give 10 against 5 ps and 5
+against 2.5 ps.
+
+.. code-block:: text
+
+   ========  =========  ==================  ===========  =========  ======  ===============  ==========
+   Bench     Point      Figure              Step limit   Half       Moved   Tenth of margin  Result
+   ========  =========  ==================  ===========  =========  ======  ===============  ==========
+   laptrace  tt         code                10p: 205     5p: 205    +0                       recorded
+   laptrace  tt         shrink_mean_ps      10p: 46.54   5p: 46.82  +0.283  1.35             pass
+   laptrace  tt         gate_change_min_ps  10p: -8.9    5p: 0.26   +9.16   -0.69            row missed
+   laptrace  tt         gate_change_max_ps  10p: -2.39   5p: 0.76   +3.15   -0.039           row missed
+   laptrace  fast       code                10p: 328     5p: 334    +6                       recorded
+   laptrace  fast       shrink_mean_ps      10p: 28.57   5p: 28.82  +0.258  0.0565           FAIL
+   laptrace  fast       gate_change_min_ps  10p: -18.77  5p: 1.8    +20.6   -1.68            row missed
+   laptrace  fast       gate_change_max_ps  10p: -1.4    5p: 2.23   +3.63   0.06             FAIL
+   laptrace  tt, 100 C  code                10p: 219     5p: 219    +0                       recorded
+   laptrace  tt, 100 C  shrink_mean_ps      10p: 43.5    5p: 43.68  +0.183  1.55             pass
+   laptrace  tt, 100 C  gate_change_min_ps  10p: -7.56   5p: 0.1    +7.66   -0.556           row missed
+   laptrace  tt, 100 C  gate_change_max_ps  10p: -1.89   5p: 0.51   +2.4    0.011            FAIL
+   ========  =========  ==================  ===========  =========  ======  ===============  ==========
+
+   step_record_failures = 3
+
+.. code-block:: text
+
+   ========  =========  ==================  ==========  ===========  ======  ===============  ==========
+   Bench     Point      Figure              Step limit  Half         Moved   Tenth of margin  Result
+   ========  =========  ==================  ==========  ===========  ======  ===============  ==========
+   laptrace  tt         code                5p: 205     2.5p: 205    +0                       recorded
+   laptrace  tt         shrink_mean_ps      5p: 46.82   2.5p: 46.88  +0.057  1.32             pass
+   laptrace  tt         gate_change_min_ps  5p: 0.26    2.5p: 0.35   +0.09   0.174            pass
+   laptrace  tt         gate_change_max_ps  5p: 0.76    2.5p: 0.74   -0.02   0.124            pass
+   laptrace  fast       code                5p: 334     2.5p: 333    -1                       recorded
+   laptrace  fast       shrink_mean_ps      5p: 28.82   2.5p: 28.9   +0.081  0.0823           pass
+   laptrace  fast       gate_change_min_ps  5p: 1.8     2.5p: 2.12   +0.32   0.02             FAIL
+   laptrace  fast       gate_change_max_ps  5p: 2.23    2.5p: 2.71   +0.48   -0.023           row missed
+   laptrace  tt, 100 C  code                5p: 219     2.5p: 219    +0                       recorded
+   laptrace  tt, 100 C  shrink_mean_ps      5p: 43.68   2.5p: 43.71  +0.027  1.57             pass
+   laptrace  tt, 100 C  gate_change_min_ps  5p: 0.1     2.5p: 0.02   -0.08   0.19             pass
+   laptrace  tt, 100 C  gate_change_max_ps  5p: 0.51    2.5p: 0.45   -0.06   0.149            pass
+   ========  =========  ==================  ==========  ===========  ======  ===============  ==========
+
+   step_record_failures = 1
+
+At 10 ps the gate seems to remove 2 to 19 ps a pass, which is the step's, as
+finding R20 says. At 5 ps tt and tt at 100 C pass, and fast still moves the
+gate change by 0.3 to 0.5 ps, where it is over its budget anyway. The
+full-scale code at fast moves by one code between 5 and 2.5 ps, and by six
+between 10 and 5 ps. At 5 ps the sixteen cells in the running converter
+shrink 46.8 ps a cell at tt, 28.8 ps at fast and 43.7 ps at tt and 100 C,
+against 47.8, 29.3 and 44.9 ps in the lsb deck at 5 ps, so the deck still
+reads about 1 ps high (finding R19). From 27 C to 100 C at tt the cells in
+the converter lose 6.7%.
+
+4 Settings in use
+=================
+
+The table below gives the step limit of every deck after this record.
+
+==========================  ==========  =====================================================
+Deck                        Step limit  Step record
+==========================  ==========  =====================================================
+lsb                         5 ps        passes (section 2)
+lsb_temp, lsb_supply, loop  5 ps        not yet recorded against 2.5 ps
+flop_reset                  10 ps       passes
+ref_startup                 20 ns       passes
+vrefh_sweep                 5 ps        passes where its budget is met
+whole-converter decks       50 ps       fails, and 5 ps passes except the gate change at fast
+==========================  ==========  =====================================================
+
+The whole-converter decks (convert, transfer, supply_noise, boundary,
+overrange) still run at 50 ps in CI, because at 5 ps their frames cost about
+twice as much and CI is already three times over its CPU budget
+(doc/cpu_budget.rst). Their figures in CI therefore carry the step's error,
+and the step record stands in signoff/pending until the frames are cheap
+enough to run at 5 ps.
