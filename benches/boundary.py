@@ -54,6 +54,7 @@ def main():
         for k, width in enumerate(widths):
             jobs[f"span{s}_{k:02d}"] = conversion.deck_text(width, header, netlist, vdd)
     results = conversion.run_many(folder, jobs, WORKERS)
+    conversion.print_cpu()
 
     errors = 0
     total_bad = 0

@@ -34,6 +34,7 @@ def main():
     for name, width in WIDTHS_NS.items():
         jobs[name] = conversion.deck_text(width, header, netlist, vdd)
     results = conversion.run_many(folder, jobs, WORKERS)
+    conversion.print_cpu()
 
     full_scale = results.pop("full_scale")
     if conversion.conversion_errors(full_scale):

@@ -40,6 +40,7 @@ def main():
         jobs[name] = conversion.deck_text(WIDTH_NS, header, netlist, vdd,
                                           aggressors(phase, vdd))
     results = conversion.run_many(folder, jobs, WORKERS)
+    conversion.print_cpu()
 
     errors = 0
     for name in jobs:

@@ -24,6 +24,7 @@ def main():
             jobs[name] = (width + offset,
                           conversion.deck_text(width + offset, header, netlist, vdd))
     results = conversion.run_many(folder, {name: text for name, (_, text) in jobs.items()}, WORKERS)
+    conversion.print_cpu()
 
     errors = 0
     means = []

@@ -144,4 +144,5 @@ One 9.5 ns frame at tt with the wide cell and the 260-stage gate took
 time and the gate holds half of the transistors. The short gate halves the
 transistor count, but a frame must fall near 2 CPU minutes before the five-
 corner rows fit in CI, so the step settings and the number of frames of each
-row are still to be chosen together.
+row are still to be chosen together. The first cut's own frame costs and the frames of
+every CI bench are counted in doc/cpu_budget.rst.

@@ -1,0 +1,56 @@
+# ------------------------------------------------------------------------------
+# framecost.py  CPU time and memory of one whole-converter frame at tt
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import pathlib
+import resource
+import sys
+
+import conversion
+
+WIDTHS_NS = (0.5, 4.0, 9.5)
+LEAVES = ("trops_cell", "trops_bias", "trops_gate", "trops_flop")
+
+
+def inputs(folder):
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    header = folder / "header.spice"
+    header.write_text(f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                      ".temp 27\n.param vdd=1.8\n.param vdda=1.8\n")
+    cells = []
+    for leaf in LEAVES:
+        path = conversion.ROOT / "build" / "xschem" / f"{leaf}.spice"
+        if not path.is_file():
+            sys.exit(f"missing netlist {path}; run make first")
+        cells.append(path.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends"))
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(cells))
+    return header, netlist
+
+
+def main():
+    parser = argparse.ArgumentParser(description="CPU time of one frame at 0.5, 4 and 9.5 ns.")
+    parser.add_argument("--out", default="build/framecost")
+    args = parser.parse_args()
+    folder = (conversion.ROOT / args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = inputs(folder)
+    print(f"step settings: {conversion.STEP_OPTIONS}, limit {conversion.step_limit()}")
+    total = 0.0
+    for width in WIDTHS_NS:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        name = f"w{width:.3f}".replace(".", "p")
+        readout = conversion.run_one(folder, name, conversion.deck_text(width, header, netlist, 1.8))
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        minutes = (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime) / 60
+        total += minutes
+        # ru_maxrss of the children is the largest of any one child, in kB
+        print(f"{width} ns: code {readout['code']}, {minutes:.2f} CPU min, "
+              f"peak of any run so far {after.ru_maxrss / 1e6:.2f} GB")
+    print(f"frame_cpu_mean_min = {total / len(WIDTHS_NS):.2f}")
+
+
+if __name__ == "__main__":
+    main()
