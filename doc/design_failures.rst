@@ -138,3 +138,37 @@ the five-corner rows at that cost.
 Fix: not made yet. The wide cell was taken back out of the converter (the
 revert after commit 0e3d39d) until the short gate, the step settings and the
 frame count of each row bring a frame near 2 CPU minutes.
+
+12 Device bypass and looser tolerances move the full-scale code
+===============================================================
+
+To make the whole-converter frames cheaper, ngspice's device bypass, a
+tighter charge tolerance, voltage-based truncation, Gear integration and a
+tighter relative tolerance were each tried on the first cut's 9.5 ns
+conversion at tt, against 205 with a 5 ps and with a 2.5 ps step limit (hand
+runs of the conversion deck, one thread each, seven at once on an 8-core
+machine). Bypass cut the 4 ns frame from 3.9 to 2.5 CPU minutes but read 190
+at 5 ps. A 0.1 fC charge tolerance with bypass read 198 with a 1 ns or a
+50 ps limit. Gear at 10 ps read 203, a 1e-4 relative tolerance at 50 ps read
+204, and the truncation tolerance at 1 with a 200 ps limit read 202, as the
+plain 50 ps limit does. Voltage-based truncation at 10 ps read 205, as a
+plain 10 ps limit does in the plan's section 4.2. A charge tolerance of
+0.01 fC with bypass and a 1 ns limit ended in a time reversal in the Icarus
+shim.
+
+Fix: none of these options is used. The step limit alone sets the accuracy,
+and the frame's cost has to come from the circuit (doc/cpu_budget.rst).
+
+13 Loop deck without end at a skewed hot crossing
+=================================================
+
+At sf, 1.7 V and 100 C (make crossings) the loop deck's pulse at the minimum
+width plus 4 LSB died in line A, and the deck ran for over 20 CPU minutes
+without ending, against about 9 at the other crossings. Its error branches
+ended with ``stop``, which sets a breakpoint in ngspice's control language
+and lets the script run on with undefined vectors.
+
+Fix: the error branches end with ``quit 1``. The deck's first guess of the
+minimum width (0.3 ns plus five LSB) still lies under the cells' minimum
+width where the LSB is small, and is listed with the crossings in
+signoff/pending.

@@ -132,19 +132,19 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - high
      - 2 CPU minutes a frame, 200 CPU minutes a run.
      - .ci/run
-     - Open. .ci/run prints its CPU time. A frame with the wide cell took up to 67 CPU minutes.
+     - Open. A first-cut frame at tt costs 1.9 to 7.2 CPU minutes at 50 ps and about twice that at the 5 ps that the step record asks for (doc/cpu_budget.rst).
    * - R16
      - The gate's width change is over budget at both extreme corners.
      - medium
      - Short gate of large stages, mismatch run.
      - loop at every corner, gate_mismatch
-     - Open. The gate for the wide cell gives 2.63 ps sigma, but +3.3 ps at fast and +3.4 ps at slow (doc/corners.rst section 4).
+     - Open. The first-cut gate changes a width by +2.5 ps at fast and -3.2 ps at the slow crossings (loop, doc/crossings.rst). The gate for the wide cell gives 2.63 ps sigma, but +3.3 ps at fast and +3.4 ps at slow (doc/corners.rst section 4).
    * - R17
      - The narrowest tap pulse is a runt.
      - medium
      - boundary and overrange at every corner.
      - boundary, overrange
-     - Open. Both rows run at tt only.
+     - Open. Both rows run at tt only. At 5 ps the lsb deck's narrowest tap pulse reads 251, 156 and 234 ps at tt, fast and tt at 100 C, and 252, 152 and 234 ps at 2.5 ps (make steprecord).
    * - R18
      - The shrink follows the NMOS and PMOS skew.
      - high
@@ -156,13 +156,13 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - medium
      - Eight cells of line A driven as in the loop, line B printed.
      - lsb
-     - Open. The deck was rewritten that way for the wide cell's attempts, and goes in with it.
+     - Open. make laptrace at 5 ps gives 46.8, 28.8 and 43.7 ps a cell in the running converter at tt, fast and tt at 100 C, against 47.8, 29.3 and 44.9 ps in the lsb deck (doc/step_record.rst section 3). The deck rewritten that way goes in with the wide cell.
    * - R20
      - The gate seemed to lose width in the running converter (withdrawn).
      - none
      - None, the step limit made it.
      - lap trace
-     - Withdrawn in the plan's review.
+     - Withdrawn. make laptrace at 5 and 2.5 ps gives a change within 0.8 ps at tt and at tt and 100 C, and -9 ps at 10 ps (doc/step_record.rst section 3).
    * - R21
      - Skewed corners at mid supply miss the low end.
      - high
@@ -174,7 +174,7 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - medium
      - Every row of the own configuration names its corners.
      - signoff run
-     - The limits' rows run at five corners. supply_noise cannot end a conversion at skew_fast and skew_slow with the first cut (pending).
+     - The limits' rows run at five corners. supply_noise is met at all five in the clean-clone CI of commit 8bef9ce.
    * - R23
      - The gate's loss was budgeted against itself.
      - medium
@@ -186,7 +186,7 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - medium
      - Table of CPU minutes per row.
      - .ci/run
-     - Open. CPU time is now printed.
+     - Open. doc/cpu_budget.rst counts the frames of every CI bench and estimates 360 CPU minutes at 50 ps against the 606 that CI measured. Each command bench now prints its own CPU minutes.
    * - R25
      - The stretch opens an over-range window.
      - high
@@ -198,7 +198,7 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - high
      - Step record of every bench.
      - make target
-     - Open. The gate's loop deck moves 0.39 ps at tt when its 5 ps limit is halved, over a tenth of its margin.
+     - Open. make steprecord (doc/step_record.rst): the block decks now run at 5 ps, which passes at tt and at tt and 100 C. The whole-converter decks still run at 50 ps in CI, and pass at 5 ps except the gate change at fast.
 
 2 Own rows
 ==========
