@@ -6,7 +6,8 @@ One ``.ci/run`` must stay under 200 CPU minutes, so that a two-core machine
 ends it within 120 minutes. It prints its own CPU time, the user and system
 time of every child, beside its wall time. The first cut does not fit. The
 clean-clone run of commit 8bef9ce took 606 CPU minutes and 89 minutes of wall
-time on 8 cores, and almost all of it went to whole-converter frames.
+time on 8 cores, and the run of commit 3c43021 439 CPU minutes and 82
+minutes. Most of it goes to whole-converter frames.
 
 1 Cost of one frame
 ===================
@@ -58,12 +59,27 @@ block benches                      up to five      --      40           70
 sum                                                82      360          670
 =================================  ==============  ======  ===========  ==========
 
-The estimate at 50 ps falls well short of the 606 CPU minutes that CI
-measured, and the difference has not been broken down yet. Each command
-bench now prints the CPU minutes of its own ngspice runs in its log (the
-line ``# cpu``), so that the next clean-clone run gives the table measured
-figures. At 5 ps, which the step record asks for (doc/step_record.rst), the
-whole-converter benches alone come to over three times the budget.
+Each command bench prints the CPU minutes of its own ngspice runs in its log
+(the line ``# cpu``). The clean-clone CI of commit 3c43021 took 439 CPU
+minutes in all, with the block decks at 5 ps, and its command benches
+printed the figures below.
+
+=====================  ================================  ===========
+Bench                  Corners (CPU minutes)             CPU minutes
+=====================  ================================  ===========
+transfer               tt                                90.5
+supply_noise           tt 22.9, slow 17.3, fast 24.8,    111.6
+                       skew_fast 31.8, skew_slow 14.8
+boundary               tt                                38.8
+overrange              tt                                18.0
+the rest               convert, block decks, fault run   180.4
+=====================  ================================  ===========
+
+The transfer matches its estimate, and the rest (the convert deck at three
+corners, the block decks at 5 ps with lsb_temp cut off at its 30-minute
+time-out, and the fault run) is twice the estimate above. At 5 ps, which the
+step record asks for (doc/step_record.rst), the whole-converter benches
+alone come to about three times the budget.
 
 3 What remains over
 ===================

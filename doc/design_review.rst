@@ -186,7 +186,7 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - medium
      - Table of CPU minutes per row.
      - .ci/run
-     - Open. doc/cpu_budget.rst counts the frames of every CI bench and estimates 360 CPU minutes at 50 ps against the 606 that CI measured. Each command bench now prints its own CPU minutes.
+     - Open. doc/cpu_budget.rst counts the frames of every CI bench. The clean-clone CI of commit 3c43021 took 439 CPU minutes, of which the command benches printed 259.
    * - R25
      - The stretch opens an over-range window.
      - high

@@ -16,15 +16,15 @@ The tables below are the output of ``make steprecord`` (benches/steprecord.py,
 which runs ``signoff sim`` at each point), pasted unchanged. ``make steprecord
 BENCHES="lsb loop"`` records some benches, and ``python3 benches/steprecord.py
 --limit 5p`` starts from another limit than the deck's own. All runs were made
-on the working tree that became the commit holding this file, with the
-first-cut cell, gate and reference.
+on the working tree of commit 3c43021, with the first-cut cell, gate and
+reference.
 
 1 Block benches at their former limits
 ======================================
 
 Before this record the block decks gave no step limit, so ngspice took the
-10 ps print step as the limit (20 ns for the start-up deck, 5 ps for the
-``vrefh`` sweep). The first table starts the lsb, lsb_temp, lsb_supply, loop
+10 ps print step as the limit. The start-up deck had 20 ns and the ``vrefh``
+sweep 5 ps of their own. The first table starts the lsb, lsb_temp, lsb_supply, loop
 and flop_reset decks at 10 ps (``--limit 10p``), and the second gives the
 start-up deck and the sweep at their own limits.
 
@@ -102,8 +102,29 @@ the lsb deck at 5 ps against 2.5 ps follows.
 
    step_record_failures = 0
 
-The lsb deck passes at all three points. The lsb_temp, lsb_supply and loop
-decks have no record of 5 ps against 2.5 ps yet.
+The lsb deck passes at all three points. The loop deck's record follows.
+
+.. code-block:: text
+
+   =====  =========  ====================  ==========  ===========  =======  ===============  ====================
+   Bench  Point      Figure                Step limit  Half         Moved    Tenth of margin  Result
+   =====  =========  ====================  ==========  ===========  =======  ===============  ====================
+   loop   tt         loop_delay_ns         5p: 15.96   2.5p: 15.95  -0.012   0.496            pass
+   loop   tt         gate_width_change_ps  5p: 0.515   2.5p: 0.452  -0.063   0.148            pass
+   loop   fast       loop_delay_ns         5p: 12.04   2.5p: 12.03  -0.0161  0.104            pass
+   loop   fast       gate_width_change_ps  5p: 2.541   2.5p: 2.482  -0.059   -0.0541          row missed
+   loop   tt, 100 C  loop_delay_ns                                                            FAIL: figure missing
+   loop   tt, 100 C  gate_width_change_ps                                                     FAIL: figure missing
+   =====  =========  ====================  ==========  ===========  =======  ===============  ====================
+
+   step_record_failures = 2
+
+The loop deck passes at tt and at fast, where its gate change misses the
+budget at both limits. Its 2.5 ps run at tt and 100 C, and the lsb_temp
+deck's 2.5 ps runs at tt and at fast, did not end within the benches'
+30-minute time-out, because they ran beside a whole CI run and other
+records on the same 8 cores. Those points, and the lsb_supply deck at 5 ps,
+have no record yet.
 
 3 Whole converter, lap by lap
 =============================
@@ -114,8 +135,8 @@ shrink per cell of the sixteen cells and the smallest and largest change of
 width across the gate between one pass and the next. The code is recorded
 without a margin, because the function rows judge the end-point INL and the
 range, and not one code. The trace stands for every whole-converter bench,
-whose frames are the same deck. The tables give 10 against 5 ps and 5
-against 2.5 ps.
+whose frames are the same deck. The tables below come from
+``benches/steprecord.py laptrace`` with ``--limit 10p`` and ``--limit 5p``.
 
 .. code-block:: text
 
@@ -178,12 +199,17 @@ The table below gives the step limit of every deck after this record.
 Deck                        Step limit  Step record
 ==========================  ==========  =====================================================
 lsb                         5 ps        passes (section 2)
-lsb_temp, lsb_supply, loop  5 ps        not yet recorded against 2.5 ps
+loop                        5 ps        passes at tt and fast, not recorded at tt and 100 C
+lsb_temp, lsb_supply        5 ps        not yet recorded against 2.5 ps
 flop_reset                  10 ps       passes
 ref_startup                 20 ns       passes
 vrefh_sweep                 5 ps        passes where its budget is met
 whole-converter decks       50 ps       fails, and 5 ps passes except the gate change at fast
 ==========================  ==========  =====================================================
+
+At 5 ps the lsb_temp deck did not end within the 30-minute time-out of a
+deck in the clean-clone CI of commit 3c43021, where it shared 8 cores with
+the other benches, so lsb_temp now has 90 minutes and lsb_supply and loop 60.
 
 The whole-converter decks (convert, transfer, supply_noise, boundary,
 overrange) still run at 50 ps in CI, because at 5 ps their frames cost about

@@ -33,25 +33,24 @@ The blocks are listed in the table below.
 
 ## 2 Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout yet). All but the start-up row come from one `.ci/run` on a clean clone of commit 13bada2, which took 60 min on 8 cores. That run failed on the start-up deck, which did not use `{vdd}`. The deck now ramps `vdd` with `vdda` and loads the cells' taps with the flip-flops, and its three figures come from `signoff sim signoff/trops.toml ref_startup --corner C` after that fix. Missed figures are marked and stand in `signoff/pending`.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout yet), from one `.ci/run` on a clean clone of commit 3c43021, which ended SIGNOFF OPEN after 82 min on 8 cores and 439 CPU minutes. The block decks ran at a 5 ps step limit and the whole-converter decks at 50 ps, which fails the step record (doc/step_record.rst). Missed figures are marked and stand in `signoff/pending`.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| LSB under conversion load (ps) | 28 to 60 | 47.6 | 75.1 (missed) | 29.0 |
-| LSB deviation over -20 to 100 C (%) | at most 6 | 5.85 | – | – |
-| LSB deviation over temperature, stretch (%) | at most 3 | 5.85 (missed, stretch) | – | – |
-| LSB supply sensitivity, 1.7 to 1.9 V (%/mV) | at most 0.2 | 0.086 | 0.096 | 0.096 |
-| End-point INL of mean codes, whole converter (LSB) | at most 1 | 0.625 | – | – |
-| Failed 0.5 and 9.5 ns conversions at 1 MS/s | 0 | 0 | 0 | 0 |
-| Loop delay (ns) | at least 11 | 16.0 | 21.2 | 12.1 |
-| Code shift of 4 ns under aggressors (LSB) | at most 2 | 0 | 1 | 2 |
-| Reference start-up after the ramp (us) | at most 2 | 0.82 | 1.29 | 0.50 |
-| Power at 1 MS/s, full scale (mW) | at most 1 | 0.346 | – | – |
-| Wrong flip-flop states, set edge under reset (own row) | 0 | 0 | 0 | 0 |
-| Bad quarter-LSB steps across codes 23 to 25 and 31 to 33 (own row) | 0 | 0 | – | – |
-| Over-range pulses read as valid codes (own row) | 0 | 0 | – | – |
+| Row | Limit | tt | slow | fast | skew_fast | skew_slow |
+|---|---|---|---|---|---|---|
+| LSB under conversion load (ps) | 28 to 60 | 47.8 | 75.4 (missed) | 29.3 | 21.3 (missed) | 95.6 (missed) |
+| LSB deviation over -20 to 100 C (%) | at most 6 | timed out (6.13, missed, make steprecord) | – | – | – | – |
+| LSB supply sensitivity, 1.7 to 1.9 V (%/mV) | at most 0.2 | 0.083 | 0.095 | 0.095 | 0.030 | 0.138 |
+| End-point INL of mean codes, whole converter (LSB) | at most 1 | 0.625 | – | – | – | – |
+| Failed 0.5 and 9.5 ns conversions at 1 MS/s | 0 | 0 | 0 | 0 | – | – |
+| Loop delay (ns) | at least 11 | 15.96 | 21.13 | 12.04 | – | – |
+| Code shift of 4 ns under aggressors (LSB) | at most 2 | 0 | 1 | 2 | 1 | 0 |
+| Reference start-up after the ramp (us) | at most 2 | 0.82 | 1.29 | 0.50 | 0.48 | 1.20 |
+| Power at 1 MS/s, full scale (mW) | at most 1 | 0.346 | – | – | – | – |
+| Wrong flip-flop states, set edge under reset (own row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Bad quarter-LSB steps across codes 23 to 25 and 31 to 33 (own row) | 0 | 0 | – | – | – | – |
+| Over-range pulses read as valid codes (own row) | 0 | 0 | – | – | – | – |
 
-A dash marks a row that the limits hold at typical only. DNL, INL with mismatch, model agreement, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`.
+A dash marks a corner at which the row does not run. The lsb_temp deck at 5 ps did not end within its 30-minute time-out in that run, and now has 90 minutes. Its 6.13% at tt comes from `make steprecord` with the same deck. DNL, INL with mismatch, model agreement, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`.
 
 ## 3 Use
 
