@@ -198,7 +198,7 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - high
      - Step record of every bench.
      - make target
-     - Open. make steprecord (doc/step_record.rst): the block decks now run at 5 ps, which passes at tt and at tt and 100 C. The whole-converter decks still run at 50 ps in CI, and pass at 5 ps except the gate change at fast.
+     - Open. make steprecord (doc/step_record.rst): the lsb, lsb_temp, lsb_supply and loop decks now run at 5 ps. lsb and lsb_supply pass against 2.5 ps, loop passes at tt and fast, and lsb_temp reads 6.13 and 6.19% at tt, over its row. The whole-converter decks still run at 50 ps in CI, and pass at 5 ps except the gate change at fast.
 
 2 Own rows
 ==========

@@ -16,8 +16,7 @@ The tables below are the output of ``make steprecord`` (benches/steprecord.py,
 which runs ``signoff sim`` at each point), pasted unchanged. ``make steprecord
 BENCHES="lsb loop"`` records some benches, and ``python3 benches/steprecord.py
 --limit 5p`` starts from another limit than the deck's own. All runs were made
-on the working tree of commit 3c43021, with the first-cut cell, gate and
-reference.
+with the decks of commit 3c43021, on the first-cut cell, gate and reference.
 
 1 Block benches at their former limits
 ======================================
@@ -120,11 +119,29 @@ The lsb deck passes at all three points. The loop deck's record follows.
    step_record_failures = 2
 
 The loop deck passes at tt and at fast, where its gate change misses the
-budget at both limits. Its 2.5 ps run at tt and 100 C, and the lsb_temp
-deck's 2.5 ps runs at tt and at fast, did not end within the benches'
-30-minute time-out, because they ran beside a whole CI run and other
-records on the same 8 cores. Those points, and the lsb_supply deck at 5 ps,
-have no record yet.
+budget at both limits. Its 2.5 ps run at tt and 100 C did not end within the
+30-minute time-out of a deck, because it ran beside a whole CI run on the
+same 8 cores, and that point has no record yet. The lsb_temp and lsb_supply
+decks were recorded once more afterwards, with 90 and 60 minutes.
+
+.. code-block:: text
+
+   ==========  =========  ==========================  ===========  =============  =========  ===============  ==========
+   Bench       Point      Figure                      Step limit   Half           Moved      Tenth of margin  Result
+   ==========  =========  ==========================  ===========  =============  =========  ===============  ==========
+   lsb_temp    tt         lsb_temp_dev_pct            5p: 6.126    2.5p: 6.194    +0.0677    -0.0126          row missed
+   lsb_temp    fast       lsb_temp_dev_pct            5p: 5.869    2.5p: 5.813    -0.0565    0.0131           FAIL
+   lsb_supply  tt         lsb_supply_sens_pct_per_mv  5p: 0.08305  2.5p: 0.08274  -0.00031   0.0117           pass
+   lsb_supply  fast       lsb_supply_sens_pct_per_mv  5p: 0.09518  2.5p: 0.09502  -0.000165  0.0105           pass
+   lsb_supply  tt, 100 C  lsb_supply_sens_pct_per_mv  5p: 0.06117  2.5p: 0.06099  -0.000174  0.0139           pass
+   ==========  =========  ==========================  ===========  =============  =========  ===============  ==========
+
+   step_record_failures = 1
+
+lsb_supply passes at all three points. The LSB deviation over temperature
+reads 6.13% at 5 ps and 6.19% at 2.5 ps at tt, over the 6% row at both, and
+at fast it moves by 0.06%, over a tenth of its 0.13% margin there. The row
+is held at tt alone, where it is missed, so it stands in signoff/pending.
 
 3 Whole converter, lap by lap
 =============================
@@ -200,7 +217,8 @@ Deck                        Step limit  Step record
 ==========================  ==========  =====================================================
 lsb                         5 ps        passes (section 2)
 loop                        5 ps        passes at tt and fast, not recorded at tt and 100 C
-lsb_temp, lsb_supply        5 ps        not yet recorded against 2.5 ps
+lsb_supply                  5 ps        passes
+lsb_temp                    5 ps        row missed at tt, fails at fast
 flop_reset                  10 ps       passes
 ref_startup                 20 ns       passes
 vrefh_sweep                 5 ps        passes where its budget is met
