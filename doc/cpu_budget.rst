@@ -77,8 +77,8 @@ the rest               convert, block decks, fault run   180.4
 
 The transfer matches its estimate, and the rest (the convert deck at three
 corners, the block decks at 5 ps with lsb_temp cut off at its 30-minute
-time-out, and the fault run) is twice the estimate above. At 5 ps, which the
-step record asks for (doc/step_record.rst), the whole-converter benches
+time-out, and the fault run) is nearly twice the estimate above. At 5 ps,
+which the step record asks for (doc/step_record.rst), the whole-converter benches
 alone come to about three times the budget.
 
 3 What remains over
