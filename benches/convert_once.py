@@ -3,13 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
-import pathlib
-import sys
 
 import conversion
-
-LEAVES = ("trops_cell", "trops_bias", "trops_gate", "trops_flop")
 
 
 def main():
@@ -21,21 +16,7 @@ def main():
 
     folder = conversion.ROOT / "build" / "conversion"
     folder.mkdir(parents=True, exist_ok=True)
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header = folder / "header.spice"
-    header.write_text(f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                      ".temp 27\n.param vdd=1.8\n.param vdda=1.8\n")
-
-    # xschem comments out the top subcircuit line of each leaf
-    cells = []
-    for leaf in LEAVES:
-        path = conversion.ROOT / "build" / "xschem" / f"{leaf}.spice"
-        if not path.is_file():
-            sys.exit(f"missing netlist {path}; run make first")
-        text = path.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends")
-        cells.append(text)
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(cells))
+    header, netlist = conversion.typical_inputs(folder)
 
     text = conversion.deck_text(args.width, header, netlist, 1.8)
     readout = conversion.run_one(folder, "conversion", text)

@@ -3,31 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
-import pathlib
 import resource
-import sys
 
 import conversion
 
 WIDTHS_NS = (0.5, 4.0, 9.5)
-LEAVES = ("trops_cell", "trops_bias", "trops_gate", "trops_flop")
-
-
-def inputs(folder):
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header = folder / "header.spice"
-    header.write_text(f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                      ".temp 27\n.param vdd=1.8\n.param vdda=1.8\n")
-    cells = []
-    for leaf in LEAVES:
-        path = conversion.ROOT / "build" / "xschem" / f"{leaf}.spice"
-        if not path.is_file():
-            sys.exit(f"missing netlist {path}; run make first")
-        cells.append(path.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends"))
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(cells))
-    return header, netlist
 
 
 def main():
@@ -36,7 +16,7 @@ def main():
     args = parser.parse_args()
     folder = (conversion.ROOT / args.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = inputs(folder)
+    header, netlist = conversion.typical_inputs(folder)
     print(f"step settings: {conversion.STEP_OPTIONS}, limit {conversion.step_limit()}")
     total = 0.0
     for width in WIDTHS_NS:
