@@ -114,17 +114,38 @@ set loop_delay = "$&loop_delay"
 * Minimum plus 4 LSB at the loop
 * ------------------------------------------------------------------------------
 * The recirculated pulse dies within a few cells of line A. The input width of
-* the last cell that still fires is taken as the cells' minimum width.
+* the last cell that still fires is taken as the cells' minimum width. Where
+* the LSB is small the first guess can lie under the minimum width, so a pulse
+* that does not pass the gate a second time is retried 4 LSB wider, at most
+* four times. A runt can reach the loop and still die in the gate.
 
 let width = 0.3n + 5*$lsb - $offset
-let stop_time = 23n + $gate_delay + $lap + 5n
 set width_min4 = "$&width"
-set stop_time = "$&stop_time"
-alterparam width = $width_min4
-reset
-tran 10p $stop_time 0 $&step_limit
-meas tran half find v(vdda) at=22n
-let level = half/2
+set tries = 0
+set found = 0
+while $found eq 0
+  let stop_time = 23n + $gate_delay + $lap + 5n
+  set stop_time = "$&stop_time"
+  alterparam width = $width_min4
+  reset
+  tran 10p $stop_time 0 $&step_limit
+  meas tran half find v(vdda) at=22n
+  let level = half/2
+  let gate_second = -1
+  meas tran gate_second when v(gate_out)=level rise=2
+  if gate_second gt 0
+    set found = 1
+  else
+    let tries = $tries + 1
+    let width = $width_min4 + 4*$lsb
+    set tries = "$&tries"
+    set width_min4 = "$&width"
+    if $tries gt 4
+      echo "Error: no pulse passed the gate a second time near the minimum width plus 4 LSB"
+      quit 1
+    end
+  end
+end
 meas tran width_loop trig v(loop) val=level rise=1 targ v(loop) val=level fall=1
 meas tran width_out  trig v(gate_out) val=level rise=2 targ v(gate_out) val=level fall=2
 meas tran lap_start when v(gate_out)=level rise=2
@@ -154,7 +175,7 @@ set loop_width_min4 = "$&width_loop"
 * ------------------------------------------------------------------------------
 * Aim half an LSB above the cells' minimum width. Near the minimum the loop
 * width grows faster than the input width, so the step back is divided by 1.5.
-* A pulse that dies before the loop is retried 1 LSB wider.
+* A pulse that does not pass the gate a second time is retried 1 LSB wider.
 
 let width = $width_min4 - ($loop_width_min4 - $narrowest - 0.5*$lsb)/1.5
 set width = "$&width"
@@ -168,8 +189,9 @@ while $found eq 0
   tran 10p $stop_time 0 $&step_limit
   meas tran half find v(vdda) at=22n
   let level = half/2
-  meas tran loop_peak max v(loop) from=23n to=$stop_time
-  if loop_peak gt level
+  let gate_second = -1
+  meas tran gate_second when v(gate_out)=level rise=2
+  if gate_second gt 0
     set found = 1
   else
     let tries = $tries + 1
@@ -177,7 +199,7 @@ while $found eq 0
     set tries = "$&tries"
     set width = "$&width"
     if $tries gt 2
-      echo "Error: no pulse reached the loop near the minimum width"
+      echo "Error: no pulse passed the gate a second time near the minimum width"
       quit 1
     end
   end

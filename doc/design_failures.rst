@@ -99,6 +99,13 @@ line A. The small L 0.5 delay stages made most of it, and the random width
 change of a delay chain grows with its delay at about 0.2 ps squared per ps
 for W 1.26 / 0.42 L 0.5 inverters, against 0.007 for W 20 / 6.7.
 
+The mismatch deck, which measures the cells inside the running loop with
+cell 1 driven by the gate, later read more. Over ten samples at tt
+(``signoff sim signoff/trops.toml mismatch --corner tt --samples 10``) the
+seven shrinks of one sample spread by 10.8 to 26.4 ps sigma, and one cell's
+shrink by 18.6 ps sigma pooled over the seventy. Why the hand run read less
+was not traced.
+
 Fix: the wide cell of commit 0e3d39d (about 2.6 ps sigma in the same hand
 run). It is not yet in the converter (note 11).
 
@@ -106,7 +113,8 @@ run). It is not yet in the converter (note 11).
 ====================================================
 
 The 260-stage delay chain of the first-cut gate gives about 30 ps sigma of
-width change with mismatch (a hand run of 36 of its stages gave 11.8 ps).
+width change with mismatch (a hand run of 36 of its stages gave 11.8 ps, and
+the mismatch deck 35.2 ps over ten samples at tt).
 The gate adds that change once in every lap, so the lap bin would carry it
 into DNL.
 
@@ -169,6 +177,26 @@ ended with ``stop``, which sets a breakpoint in ngspice's control language
 and lets the script run on with undefined vectors.
 
 Fix: the error branches end with ``quit 1``. The deck's first guess of the
-minimum width (0.3 ns plus five LSB) still lies under the cells' minimum
-width where the LSB is small, and is listed with the crossings in
-signoff/pending.
+minimum width (0.3 ns plus five LSB) lies under the cells' minimum width
+where the LSB is small, so a pulse that does not pass the gate a second time
+is now retried 4 LSB wider, at most four times. At sf, 1.7 V and 100 C the
+second try passed, and the deck gave a loop delay of 17.91 ns and a gate
+change of +2.15 ps.
+
+14 Logic left in reset when ``rst_n`` rose before the first clock edge
+======================================================================
+
+To shorten the idle part of every frame, the conversion decks' reset was
+released at 5 ns and ``start`` raised at 8 ns, so that the pulse could enter
+at 70 ns instead of 120 ns. In a 130 ns run at tt (hand runs of the conversion
+deck) ``clear`` and ``arm`` never rose. With the reset released at 5 ns they
+never rose for any time of ``start`` tried (8, 12, 25 and 45 ns), nor with
+the reset at 2 ns and ``start`` at 12 ns. With the reset released at 10 or
+30 ns, and ``start`` after it, they rose at the first clock edge after
+``start``. The
+clock's first rising edge comes at 10 ns. The cause inside the d_cosim shim
+was not traced further.
+
+Fix: the decks release the reset at 12 ns and raise ``start`` at 14 ns, so
+that ``clear`` rises at 30 ns, ``arm`` at 70 ns and the pulse enters at
+80 ns.
