@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists rtl check unit conversion signoff steprecord laptrace framecost crossings clean
+.PHONY: all netlists rtl check unit conversion signoff steprecord laptrace framecost crossings recorded clean
 all: netlists rtl
 
 include rtl/rtl.mk
@@ -67,7 +67,13 @@ framecost: all
 CROSSINGS := slow_cold,fast_hot_low,slow_passives_low,fast_passives_high,sf_hot,fs_hot
 
 crossings: all
-	signoff sim signoff/crossings.toml lsb loop flop_reset ref_startup --corner $(CROSSINGS) --out build/crossings -j 3
+	signoff sim benches/crossings.toml lsb loop flop_reset ref_startup --corner $(CROSSINGS) --out build/crossings -j 3
+
+# The own rows of benches/recorded.toml, at every corner unless CORNERS names some.
+CORNERS ?= tt,slow,fast,skew_fast,skew_slow
+
+recorded: all
+	signoff sim benches/recorded.toml boundary overrange --corner $(CORNERS) --out build/recorded -j 3
 
 check: all unit build/tests/logic_cosim_smoke.log
 	signoff run signoff/trops.toml

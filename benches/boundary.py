@@ -6,7 +6,7 @@ import sys
 
 import conversion
 
-WORKERS = 2
+WORKERS = 4
 
 # Two coarse conversions give the code against width. Steps of a quarter
 # LSB then cross fine codes 7 to 9 and the wrap from 15 to 1, one lap up.

@@ -20,13 +20,16 @@ STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # replaces the limit there. At 100 ps the Icarus shim reported a time
 # reversal.
 STEP_OPTIONS = "option klu"
-STEP_LIMIT = "50p"
+STEP_LIMIT = "5p"
 STEP_LIMIT_FORM = re.compile(r"^\d+(\.\d+)?[pn]$")
 
-# The pulse enters a few cycles after ready. The frame of the specification
-# is 1 us, so a conversion that has not ended by then is a failure.
-PULSE_AT_NS = 120.0
-FRAME_END_NS = 1120.0
+# start is sampled by the clock edge at 30 ns, so arm and ready rise at 70 ns
+# and the pulse enters 10 ns later. Every nanosecond before the pulse costs
+# 200 time steps at a 5 ps limit. The frame of the specification is 1 us, so
+# a conversion that has not ended by then is a failure.
+START_AT_NS = 14.0
+PULSE_AT_NS = 80.0
+FRAME_END_NS = PULSE_AT_NS + 1000.0
 
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 READOUT = ("done", "code", "valid", "ovf", "t_done_ns", "t_disarm_ns", "t_last_tap_ns")
@@ -95,7 +98,8 @@ def deck_text(width_ns, header, netlist, vdd, extra="", trace=False):
 .model trops_logic_cosim d_cosim simulation="ivlng"
 +      sim_args=["{ROOT}/build/rtl/trops_logic.vvp"] delay=10p
 
-vstart start_a 0 pwl(0 0 45n 0 45.1n {vdd} 65n {vdd} 65.1n 0)
+vstart start_a 0 pwl(0 0 {START_AT_NS}n 0 {START_AT_NS + 0.1}n {vdd}
++                   {START_AT_NS + 20}n {vdd} {START_AT_NS + 20.1}n 0)
 vpulse pulse_source 0 pwl(0 0 {PULSE_AT_NS}n 0 {PULSE_AT_NS + 0.1}n {vdd}
 +                        {PULSE_AT_NS + width_ns}n {vdd} {PULSE_AT_NS + width_ns + 0.1}n 0)
 {extra}

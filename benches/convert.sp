@@ -5,17 +5,19 @@ TROPS convert: full-scale and shortest pulses at 1 MS/s
 * ------------------------------------------------------------------------------
 
 .param vdd=1.8 vdda=1.8
+.param step_limit=50p
+.csparam step_limit={step_limit}
 .include converter_fixture.spice
 .model trops_logic_cosim d_cosim simulation="ivlng"
 +      sim_args=["$ROOT/build/rtl/trops_logic.vvp"] delay=10p
 
 * three frames of 1 us: 9.5 ns, 9.5 ns, 0.5 ns
-vstart start_a 0 pwl(0 0 45n 0 45.1n {vdd} 65n {vdd} 65.1n 0
-+                    1045n 0 1045.1n {vdd} 1065n {vdd} 1065.1n 0
-+                    2045n 0 2045.1n {vdd} 2065n {vdd} 2065.1n 0)
-vpulse pulse_source 0 pwl(0 0 120n 0 120.1n {vdd} 129.5n {vdd} 129.6n 0
-+                         1120n 0 1120.1n {vdd} 1129.5n {vdd} 1129.6n 0
-+                         2120n 0 2120.1n {vdd} 2120.5n {vdd} 2120.6n 0)
+vstart start_a 0 pwl(0 0 14n 0 14.1n {vdd} 34n {vdd} 34.1n 0
++                    1014n 0 1014.1n {vdd} 1034n {vdd} 1034.1n 0
++                    2014n 0 2014.1n {vdd} 2034n {vdd} 2034.1n 0)
+vpulse pulse_source 0 pwl(0 0 80n 0 80.1n {vdd} 89.5n {vdd} 89.6n 0
++                         1080n 0 1080.1n {vdd} 1089.5n {vdd} 1089.6n 0
++                         2080n 0 2080.1n {vdd} 2080.5n {vdd} 2080.6n 0)
 
 .save v(done_a) v(valid_a) v(ovf_a) v(arm) v(vdda) v(core_vdd)
 .save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8)
@@ -27,7 +29,10 @@ vpulse pulse_source 0 pwl(0 0 120n 0 120.1n {vdd} 129.5n {vdd} 129.6n 0
 .control
 set num_threads=1
 option klu
-tran 10p 3u 0 50p
+* The run ends when the third frame's done has fallen with valid high, since
+* nothing follows it.
+stop when time > 2.05u when v(valid_a) > 0.5 when v(done_a) < 0.1
+tran 10p 3u 0 $&step_limit
 
 meas tran half find v(core_vdd) at=40n
 let level = half/2

@@ -66,4 +66,6 @@ aread [ready done valid ovf code8 code7 code6 code5 code4 code3 code2 code1 code
 +      input_load=1f t_rise=50p t_fall=50p
 
 * reset
-vrst rst_n_a 0 pwl(0 0 30n 0 30.1n {vdd})
+* rst_n must rise after the first clock edge at 10 ns. Released earlier, it
+* left the logic unreset and no conversion started.
+vrst rst_n_a 0 pwl(0 0 12n 0 12.1n {vdd})

@@ -6,7 +6,7 @@ import sys
 
 import conversion
 
-WORKERS = 2
+WORKERS = 4
 
 # A pulse shorter than the loop is converted normally at typical, so the
 # 13 ns pulse passes either with ovf or with a valid code above full scale.

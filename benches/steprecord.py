@@ -24,8 +24,11 @@ BENCHES = {
     "flop_reset":  ("10p", ("wrong_states",)),
     "ref_startup": ("20n", ("startup_us",)),
     "vrefh_sweep": ("5p",  ("shrink_ps_at_1200",)),
-    "laptrace":    ("50p", ("code", "shrink_mean_ps", "gate_change_min_ps", "gate_change_max_ps")),
+    "laptrace":    ("5p",  ("code", "shrink_mean_ps", "gate_change_min_ps", "gate_change_max_ps")),
     "convert":     ("50p", ("range_errors", "power_mw", "code_full_scale")),
+    "supply_noise": ("5p",  ("code_shift_lsb", "code_quiet")),
+    "transfer":    ("5p",  ("inl_lsb",)),
+    "mismatch":    ("5p",  ("cell_shrink_sigma_ps", "lsb_ps", "gate_change_ps")),
 }
 
 # budgets of figures that no row judges: (min, max)
@@ -38,6 +41,8 @@ BUDGETS = {
     "laptrace.gate_change_max_ps":   (-2.0, 2.0),
     "laptrace.code":                 (None, None),
     "convert.code_full_scale":       (None, 511.0),
+    "supply_noise.code_quiet":       (None, None),
+    "mismatch.gate_change_ps":       (-2.0, 2.0),
 }
 
 # (label, corner, extra --at)

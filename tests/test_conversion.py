@@ -117,7 +117,7 @@ class Deck(unittest.TestCase):
 
     def test_width_and_threshold_reach_the_deck(self):
         text = conversion.deck_text(2.75, "header.spice", "cells.spice", 1.7)
-        self.assertIn("122.75n 1.7 122.85n 0)", text)
+        self.assertIn("82.75n 1.7 82.85n 0)", text)
         self.assertIn("v(arm)=0.85 fall=1", text)
 
     def test_bad_width_fails(self):
