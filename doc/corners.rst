@@ -5,9 +5,10 @@ Delay cell and reference over corners
 The converter still runs the first-cut cell, gate and reference. The wide
 cell of commit 0e3d39d, the short gate and the process-tracking reference
 below were designed and run in their own benches, but they are not yet in
-the converter, because a whole-converter frame with the wide cell and the
-260-stage gate took up to 67 CPU minutes (9.5 ns at tt), which the CI
-budget of 200 CPU minutes cannot carry. This note records what they give.
+the converter. A whole-converter frame with the wide cell and the 260-stage
+gate took up to 67 CPU minutes (9.5 ns at tt), and the wide cell with the
+short gate and the first-cut reference gives 20.5 ps at fast (section 4).
+This note records what they give.
 
 1 Delay cell
 ============
@@ -122,17 +123,67 @@ changed it by 0.054 %/mV of supply.
 4 Input gate for the wide cell
 ==============================
 
-A gate for the wide cell was designed on branch ``gate`` (commit b20a17f): the recirculation and mux
-NANDs at W 16/16, 104 stages of W 16/8 L 0.15, copies of a cell's slow stage
-and output inverter so that cell 1 is driven as by a neighbour, and a delay
-path fed from ``vdda`` through 3 ohm with 40 pF of its own decoupling. The
-loop deck gives a loop delay of 12.05 ns at fast and 19.0 ns at slow, and the
-gate_mismatch deck 2.63 ps sigma of width change over ten samples at tt
-(``--samples 10 --seed 1``). The systematic width change stays within 2 ps at
-tt and skew_slow but reaches +3.3 ps at fast (9.9 ns), +3.4 ps at slow and
-+2.7 ps at skew_fast, and at tt it moves 0.39 ps when the 5 ps step limit is
-halved. The gate adds about 0.36 mW at tt and 1 MS/s (estimate from a hand
-run of 19 pJ a pass), a large share of the 0.8 mW budget.
+A first gate for the wide cell was designed on a branch whose commit
+(b20a17f) is no longer in the repository. Its figures were a loop delay of
+12.05 ns at fast and 19.0 ns at slow, 2.63 ps sigma of width change over ten
+samples at tt, and a systematic width change of up to +3.3 ps at fast. The
+gate was built again on branch ``wide`` (commit 22fd0d9), together with the
+wide cell of commit 0e3d39d and the first-cut reference. It keeps every port
+and latch of the first-cut gate and changes the delay path as the table
+below gives.
+
+==============================  ==================  =====================
+Part                            Size (um)           Supply
+==============================  ==================  =====================
+recirculation and mux NANDs     16 / 16             filtered ``vdelay``
+delay chain                     112 stages, 16 / 8  filtered ``vdelay``
+copy of a cell's slow stage     20 / 6.7, L 0.5     ``vdda``
+copy of a cell's output stage   4 / 2               ``vdda``
+``vdelay`` feed                 about 3 ohm of m1   from ``vdda``
+``vdelay`` decoupling           about 39 pF of MIM  --
+==============================  ==================  =====================
+
+The gate has 320 transistors against 610. The copies make cell 1 see the
+edges of a neighbouring cell. The table below gives the loop deck with a
+5 ps limit (``signoff sim signoff/trops.toml loop --corner CORNER`` on that
+branch). The width change is given at the minimum width, the minimum plus
+4 LSB, 4 ns and 9.9 ns.
+
+======  ==============  ==================================  =========
+Corner  Loop delay (ns)  Width change (ps)                  Worst (ps)
+======  ==============  ==================================  =========
+tt      15.63           -1.40 / +0.85 / +1.56 / +1.12       +1.56
+slow    18.99           -0.94 / +0.02 / -1.97 / -0.37       -1.97
+fast    12.03           -2.81 / -1.64 / +0.67 / +3.28       +3.28
+======  ==============  ==================================  =========
+
+The gate meets its 2 ps budget at tt and slow but not at fast, where the
+sixteen cells delay about 9.8 ns, so that at 9.9 ns the next lap's leading
+edge enters the gate as the trailing edge leaves it. With 104 stages and the
+copies on ``vdelay`` the loop was 11.90 ns at fast, under the 12 ns budget,
+and the change reached +4.23 ps. A stiffer or softer filter (10 ohm, or
+10 ohm with 80 pF) made the spread over widths larger, and two slow copies
+or none moved every width by about -25 or -7 ps. The step record and the
+mismatch run of this gate have not been made.
+
+With the first-cut reference the wide cell gives the LSB below (lsb deck
+with its 5 ps limit, same branch). The fast corner falls to 20.5 ps, so the
+wide cell cannot go into the converter before the process-tracking
+reference of section 3.
+
+==========  ========  ==============
+Corner      LSB (ps)  Load drift (%)
+==========  ========  ==============
+tt          34.82     +1.18
+slow        54.40     +1.28
+fast        20.47     +1.43
+skew_fast   32.67     +0.73
+skew_slow   46.55     -0.53
+==========  ========  ==============
+
+In the same deck's narrow-pulse part a 0.45 ns pulse fired no cell at tt,
+slow and skew_slow, so the minimum width of the wide cell lies above it
+there, and its stretch must be checked again before the wide cell goes in.
 
 5 Whole-converter cost
 ======================

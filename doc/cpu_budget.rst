@@ -7,92 +7,103 @@ ends it within 120 minutes. It prints its own CPU time, the user and system
 time of every child, beside its wall time. The first cut does not fit. The
 clean-clone run of commit 8bef9ce took 606 CPU minutes and 89 minutes of wall
 time on 8 cores, and the run of commit 3c43021 439 CPU minutes and 82
-minutes. Most of it goes to whole-converter frames.
+minutes, with the whole-converter decks still at the 50 ps limit that fails
+the step record. Most of it goes to whole-converter frames.
 
 1 Cost of one frame
 ===================
 
-A frame is one conversion deck: the pulse enters at 120 ns and the transient
-stops when ``done`` rises. ``make framecost`` converts 0.5, 4 and 9.5 ns at
-tt with the decks' own step settings and prints each frame's CPU minutes.
-The table below gives its output with the 50 ps limit that CI uses, and hand
-runs of the 9.5 ns deck with finer limits. Every run shared the 8-core
-machine with six to fourteen other simulations, which inflates CPU time by
-up to about 40% against a quiet machine (the 9.5 ns frame at 50 ps took 5.2
-CPU minutes beside six others and 7.2 beside fourteen).
+A frame is one conversion deck. With a 5 ps limit ngspice takes one time
+step every 5 ps for the whole run, so the cost of a frame is the simulated
+time divided by the limit, times about 5 ms a step for the first cut's 1180
+transistors (4.8 to 6.5 ms, depending on how loaded the machine is). The
+idle time before the pulse and after its last lap costs as much as the
+conversion itself.
 
-=========  ==========  ==========  ==========  ============================
-Width      50 ps       10 ps       5 ps        Source
-=========  ==========  ==========  ==========  ============================
-0.5 ns     1.87        --          --          make framecost
-4 ns       3.51        4.5         --          make framecost, hand run
-9.5 ns     7.18        --          11.1        make framecost, hand run
-Mean       4.19        --          --          make framecost
-=========  ==========  ==========  ==========  ============================
+The decks were therefore shortened. The reset is released at 12 ns and
+``start`` raised at 14 ns, so ``arm`` rises at 70 ns and the pulse enters at
+80 ns instead of 120 ns (design failure 14 gives why the reset cannot go
+earlier). The logic still needs about 150 ns after the last lap before
+``done``, because it declares the pulse dead after four unchanged clock
+cycles and then waits two more. The convert deck ends when the third
+frame's ``done`` has fallen, instead of running to 3 us. The table below
+gives hand runs of the conversion deck at tt and 5 ps before and after the
+change, each beside five to fifteen other simulations on 8 cores.
 
-Every run peaks at 1.2 GB, most of it the kit's models. About 1.9 CPU
-minutes of each frame do not depend on the width (reading the models, the
-operating point, the 120 ns before the pulse and the wait for ``done`` after
-it), and the rest grows with the time that the pulse circulates. At 9.5 ns
-a 5 ps limit costs about twice as much as 50 ps, and 2.5 ps doubles it again
-(23 CPU minutes at tt). The gate's
-260 inverters hold half of the converter's 1180 transistors.
+=========  ===========  ============  ==========  ==========  ===============
+Width      Pulse at     ``done`` at   Time steps  Code        CPU minutes
+=========  ===========  ============  ==========  ==========  ===============
+0.5 ns     120 ns       290 ns        59065       13          4.7
+0.5 ns     80 ns        250 ns        51059       13          5.6
+4 ns       120 ns       370 ns        75071       88          6.8
+4 ns       80 ns        330 ns        67051       88          7.1
+=========  ===========  ============  ==========  ==========  ===============
 
-2 Frames of each row in CI
+The change removes 8000 steps, 11 to 14% of a frame, and leaves the codes as
+they were. The CPU minutes of the later runs are higher only because the
+machine was more loaded. ``make framecost`` at 5 ps after the change gave
+6.23, 6.63 and 10.20 CPU minutes for 0.5, 4 and 9.5 ns (codes 13, 88 and
+205), a mean of 7.69 CPU minutes against the budget's 2, beside eight to
+sixteen other simulations. Every run peaks at 1.2 GB, most of it the kit's
+models. The gate's 260 inverters hold half of the transistors, and the short
+gate of the wide cell (doc/corners.rst section 4) would remove about 300 of
+them.
+
+2 Step limit of each bench
 ==========================
 
-The table below counts the frames that each bench of CI simulates and
-estimates their cost from the tt frames above, at 50 ps and at 5 ps. Frames
-at other corners are taken at the tt cost, because their laps are fewer and
-longer and the active time of a frame changes by well under a factor of two
-between corners.
+The step record (doc/step_record.rst) sets each bench's limit. The
+conversion frames of transfer and supply_noise run at 5 ps, which the lap
+trace passes at tt and at tt and 100 C. supply_noise at 50 ps failed its own
+record, because one aggressor phase read one code more at 50 ps than at
+25 ps at tt and 100 C. The convert deck runs three frames of 1 us each, and
+at 5 ps it would cost about 40 CPU minutes a corner, so it keeps 50 ps, where
+its own figures (range errors and power) pass its record against 25 ps at tt, fast and tt at 100 C.
 
-=================================  ==============  ======  ===========  ==========
-Bench (rows)                       Corners         Frames  50 ps (min)  5 ps (min)
-=================================  ==============  ======  ===========  ==========
-transfer (function_tt)             tt              20      90           170
-supply_noise                       all five        25      90           170
-boundary (own row)                 tt              24      50           90
-overrange (own row)                tt              4       30           60
-convert (function_corners, power)  tt, slow, fast  9       60           110
-block benches                      up to five      --      40           70
-sum                                                82      360          670
-=================================  ==============  ======  ===========  ==========
+3 Rows of CI
+============
 
-Each command bench prints the CPU minutes of its own ngspice runs in its log
-(the line ``# cpu``). The clean-clone CI of commit 3c43021 took 439 CPU
-minutes in all, with the block decks at 5 ps, and its command benches
-printed the figures below.
+The boundary and overrange benches no longer run in CI. Their own rows
+moved to benches/recorded.toml, which ``make recorded`` runs at every corner
+outside CI, because their 28 frames at each corner alone would take more
+than the whole budget. The table below gives every bench that CI runs, its
+frames and its CPU minutes in the clean-clone CI named in the README.
 
-=====================  ================================  ===========
-Bench                  Corners (CPU minutes)             CPU minutes
-=====================  ================================  ===========
-transfer               tt                                90.5
-supply_noise           tt 22.9, slow 17.3, fast 24.8,    111.6
-                       skew_fast 31.8, skew_slow 14.8
-boundary               tt                                38.8
-overrange              tt                                18.0
-the rest               convert, block decks, fault run   180.4
-=====================  ================================  ===========
+=================================  ==============  ===============================  =====  =========
+Bench (rows)                       Corners         Runs                             Step   Estimate
+=================================  ==============  ===============================  =====  =========
+transfer (function_tt)             tt              20 frames                        5 ps   117
+supply_noise                       all five        25 frames of 4 ns                5 ps   140
+convert (function_corners, power)  tt, slow, fast  3 decks of three 1 us frames     50 ps  42
+mismatch (three own rows)          tt              10 samples of one lap            5 ps   16
+lsb                                all five        5 runs                           5 ps   18
+lsb_supply                         all five        5 runs of three supplies         5 ps   40
+loop                               tt, slow, fast  3 runs                           5 ps   23
+lsb_temp                           tt              1 run over temperature           5 ps   13
+ref_startup, flop_reset, fault     all five        11 short runs                    --     2
+sum                                                                                        411
+=================================  ==============  ===============================  =====  =========
 
-The transfer matches its estimate, and the rest (the convert deck at three
-corners, the block decks at 5 ps with lsb_temp cut off at its 30-minute
-time-out, and the fault run) is nearly twice the estimate above. At 5 ps,
-which the step record asks for (doc/step_record.rst), the whole-converter benches
-alone come to about three times the budget.
+The estimates take about 5.8 CPU minutes for the mean transfer frame, from
+its simulated time, and 5.6 for a 4 ns frame at 5 ps (section 1), 13.7 CPU minutes for the convert deck at 50 ps (its run
+at tt), and the block decks' runs at tt of ``signoff sim`` beside other
+simulations (lsb 3.6, lsb_supply 8.0, loop 7.7 and lsb_temp 13.4 CPU
+minutes). Each command bench prints the CPU minutes of its own ngspice runs
+in its log (the line ``# cpu``), and the README gives the total of the
+clean-clone CI.
 
-3 What remains over
+4 What remains over
 ===================
 
-The step record wins over the budget, so the budget must come from the
-frames themselves. The order of the work is:
+With every deck at a limit that passes the step record, CI needs about twice
+its budget, and the conversion frames take nearly three quarters of it. In a 4 ns frame
+at 5 ps about 230 of the 330 ns simulated are idle: 80 ns before the pulse
+and about 150 ns after its last lap, while the logic waits four unchanged
+clock cycles and two more before ``done``. The step record wins over the
+budget, so the budget stays in signoff/pending. The two items that would
+bring it down most, neither of them made yet, are given below.
 
-1. The short gate of doc/corners.rst section 4, which halves the transistor
-   count.
-2. Fewer idle steps. The pulse can enter earlier than 120 ns, and the logic
-   waits several clock cycles after the last lap before ``done``.
-3. The own rows boundary and overrange move to recorded make targets.
-4. The transfer's twenty frames are the locked function_tt row, and stay.
-
-Until then CI runs the whole-converter decks at 50 ps, which fails the step
-record, and both the step record and the CPU budget stand in signoff/pending.
+1. The short gate of the wide cell, which removes about 300 of the 1180
+   transistors from every time step.
+2. A shorter wait after the last lap. The 150 ns are set by the logic's
+   clock cycles, so this is a change of the logic and its bench.

@@ -71,8 +71,12 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - medium
      - Lap bin budgeted as one item: gate systematic 2 ps, gate and cell
        sigma 3 and 3.5 ps.
-     - linearity
-     - Not run. The linearity bench and the model are not built yet.
+     - linearity, mismatch tt
+     - The linearity bench and the model are not built yet. The mismatch
+       deck reads the lap bin's parts in the running loop over ten samples
+       at tt: the gate's width change has 35.2 ps sigma against 3 ps, and
+       the shrinks of cells 2 to 8 spread by 10.8 to 26.4 ps sigma within a
+       sample against 3.5 ps (rows gate_mismatch and cell_spread, pending).
    * - R8
      - LSB at fast falls below 28 ps.
      - high
@@ -138,13 +142,13 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - medium
      - Short gate of large stages, mismatch run.
      - loop at every corner, gate_mismatch
-     - Open. The first-cut gate changes a width by +2.5 ps at fast and -3.2 ps at the slow crossings (loop, doc/crossings.rst). The gate for the wide cell gives 2.63 ps sigma, but +3.3 ps at fast and +3.4 ps at slow (doc/corners.rst section 4).
+     - Open. The first-cut gate changes a width by +2.5 ps at fast and -3.2 ps at the slow crossings (loop, doc/crossings.rst), and by 35.2 ps sigma with mismatch (mismatch tt, ten samples). The short gate on branch wide (commit 22fd0d9) keeps within 2 ps at tt and slow and reaches +3.28 ps at fast (doc/corners.rst section 4). Its mismatch run is not made.
    * - R17
      - The narrowest tap pulse is a runt.
      - medium
      - boundary and overrange at every corner.
      - boundary, overrange
-     - Open. Both rows run at tt only. At 5 ps the lsb deck's narrowest tap pulse reads 251, 156 and 234 ps at tt, fast and tt at 100 C, and 252, 152 and 234 ps at 2.5 ps (make steprecord).
+     - Open. Both rows moved to benches/recorded.toml, where they hold at every corner, and make recorded runs them outside CI (section 2). At 5 ps the lsb deck's narrowest tap pulse reads 251, 156 and 234 ps at tt, fast and tt at 100 C, and 252, 152 and 234 ps at 2.5 ps (make steprecord).
    * - R18
      - The shrink follows the NMOS and PMOS skew.
      - high
@@ -192,31 +196,45 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - high
      - ovr also set while the stretched pulse is injected.
      - loop, overrange
-     - Designed in the gate for the wide cell (ovr_stretch_set 1 at tt, fast and skew_slow). Not in the converter yet.
+     - Open. It was designed in a gate for the wide cell on a branch that is no longer in the repository (ovr_stretch_set 1 at tt, fast and skew_slow). Neither the converter nor the gate of branch wide has it, and it stands in signoff/pending.
    * - R26
      - The conversion decks' step limit is too coarse.
      - high
      - Step record of every bench.
      - make target
-     - Open. make steprecord (doc/step_record.rst): the lsb, lsb_temp, lsb_supply and loop decks now run at 5 ps. lsb and lsb_supply pass against 2.5 ps, loop passes at tt and fast, and lsb_temp reads 6.13 and 6.19% at tt, over its row. The whole-converter decks still run at 50 ps in CI, and pass at 5 ps except the gate change at fast.
+     - Open. make steprecord (doc/step_record.rst): the block decks run at 5 ps. lsb and lsb_supply pass against 2.5 ps, and lsb_temp reads 6.13 and 6.19% at tt, over its row. The transfer and supply-noise frames now run at 5 ps, where the lap trace passes except the gate change at fast, and supply_noise failed its own record at 50 ps. The convert deck keeps 50 ps and passes its own record against 25 ps at all three points.
 
 2 Own rows
 ==========
 
-Three rows of the project's own configuration keep cases of the review. The
-table below gives their results on the schematic.
+Rows of the project's own configurations keep cases of the review. The
+table below gives their results on the schematic. reset_edge and the three
+mismatch rows run in CI (signoff/trops.toml). boundary_steps and
+overrange_flagged hold at every corner in benches/recorded.toml, which
+``make recorded`` runs outside CI because their 28 frames at each corner do
+not fit the CPU budget (doc/cpu_budget.rst).
 
-=================  ===============================================  ===========  ==================
+=================  ===============================================  ===========  ==========================
 Row                Case                                             Corners      Result
-=================  ===============================================  ===========  ==================
-reset_edge         C1, set edge while the reset tap is high         all three    0 wrong states
-boundary_steps     R1 and R6, quarter-LSB steps across fine codes   tt           0 bad steps
-                   7 to 9 (codes 23 to 25) and the wrap to code 32
-overrange_flagged  R9, 13 ns, 35 ns and held pulses                 tt           0 misses
-=================  ===============================================  ===========  ==================
+=================  ===============================================  ===========  ==========================
+reset_edge         C1, set edge while the reset tap is high         all five     0 wrong states
+cell_spread        R7, spread of cells 2 to 8 in one sample         tt, 10       10.8 to 26.4 ps sigma,
+                                                                    samples      missed (limit 3.5)
+mismatch_lsb       R7, LSB of each sample                           tt, 10       40.7 to 61.8 ps, missed
+                                                                    samples      in one sample
+gate_mismatch      R7 and R16, sigma of the gate's width change     tt, 10       35.2 ps, missed (limit 3)
+                                                                    samples
+boundary_steps     R1 and R6, quarter-LSB steps across fine codes   all five     tt still running when this
+                   7 to 9 (codes 23 to 25) and the wrap to code 32               table was written
+overrange_flagged  R9, 13 ns, 35 ns and held pulses                 all five     0 misses at tt, other
+                                                                                 corners not run
+=================  ===============================================  ===========  ==========================
 
-At typical the loop is 16 ns long, so the 13 ns pulse does not meet its own
-leading edge and converts to a valid code of 277, above the 202 of 9.5 ns.
-The row accepts that result, because the failure of R9 was an over-range
-pulse read as a valid code at or below full scale. The 35 ns and held pulses
-end with ``ovf``.
+The mismatch figures come from ``signoff sim signoff/trops.toml mismatch
+--corner tt --samples 10`` (seeds 1 to 10). The boundary and overrange
+figures come from ``make recorded CORNERS=tt`` with a 5 ps limit. At typical
+the loop is 16 ns long, so the 13 ns pulse does not meet its own leading
+edge and converts to a valid code of 280, above the 205 of 9.5 ns. The row
+accepts that result, because the failure of R9 was an over-range pulse read
+as a valid code at or below full scale. The 35 ns and held pulses end with
+``ovf``.

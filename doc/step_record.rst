@@ -121,7 +121,38 @@ The lsb deck passes at all three points. The loop deck's record follows.
 The loop deck passes at tt and at fast, where its gate change misses the
 budget at both limits. Its 2.5 ps run at tt and 100 C did not end within the
 30-minute time-out of a deck, because it ran beside a whole CI run on the
-same 8 cores, and that point has no record yet. The lsb_temp and lsb_supply
+same 8 cores. The loop deck was recorded again later, together with the
+mismatch deck (``benches/steprecord.py loop mismatch``), after the deck's
+search near the minimum width had been changed to retry a pulse that does
+not pass the gate a second time (doc/crossings.rst). Its first tries succeed
+at these three points, so its figures at tt and fast are the ones above.
+
+.. code-block:: text
+
+   ========  =========  ====================  ===========  =============  ========  ===============  ==========
+   Bench     Point      Figure                Step limit   Half           Moved     Tenth of margin  Result
+   ========  =========  ====================  ===========  =============  ========  ===============  ==========
+   loop      tt         loop_delay_ns         5p: 15.96    2.5p: 15.95    -0.012    0.496            pass
+   loop      tt         gate_width_change_ps  5p: 0.515    2.5p: 0.452    -0.063    0.148            pass
+   loop      fast       loop_delay_ns         5p: 12.04    2.5p: 12.03    -0.0161   0.104            pass
+   loop      fast       gate_width_change_ps  5p: 2.541    2.5p: 2.482    -0.059    -0.0541          row missed
+   loop      tt, 100 C  loop_delay_ns         5p: 16.68    2.5p: 16.67    -0.0122   0.568            pass
+   loop      tt, 100 C  gate_width_change_ps  5p: -0.2864  2.5p: -0.3157  -0.0293   0.171            pass
+   mismatch  tt         cell_shrink_sigma_ps  5p: 0.2555   2.5p: 0.2581   +0.00255  0.324            pass
+   mismatch  tt         lsb_ps                5p: 47.47    2.5p: 47.53    +0.0581   1.25             pass
+   mismatch  tt         gate_change_ps        5p: 0.515    2.5p: 0.464    -0.051    0.148            pass
+   mismatch  fast       cell_shrink_sigma_ps  5p: 0.2096   2.5p: 0.1967   -0.0129   0.329            pass
+   mismatch  fast       lsb_ps                5p: 29.53    2.5p: 29.61    +0.0829   0.153            pass
+   mismatch  fast       gate_change_ps        5p: 2.518    2.5p: 2.384    -0.134    -0.0518          row missed
+   mismatch  tt, 100 C  cell_shrink_sigma_ps  5p: 0.1771   2.5p: 0.1696   -0.00751  0.332            pass
+   mismatch  tt, 100 C  lsb_ps                5p: 44.29    2.5p: 44.32    +0.0241   1.57             pass
+   mismatch  tt, 100 C  gate_change_ps        5p: 0.074    2.5p: 0.059    -0.015    0.193            pass
+   ========  =========  ====================  ===========  =============  ========  ===============  ==========
+
+   step_record_failures = 0
+
+Both decks pass at all three points wherever their figure meets its row or
+budget. The lsb_temp and lsb_supply
 decks were recorded once more afterwards, with 90 and 60 minutes.
 
 .. code-block:: text
@@ -207,7 +238,50 @@ against 47.8, 29.3 and 44.9 ps in the lsb deck at 5 ps, so the deck still
 reads about 1 ps high (finding R19). From 27 C to 100 C at tt the cells in
 the converter lose 6.7%.
 
-4 Settings in use
+4 Whole-converter benches on their own figures
+==============================================
+
+The lap trace above was made with the pulse entering at 120 ns. The decks
+now let it enter at 80 ns (doc/cpu_budget.rst section 1), which leaves the
+0.5 and 4 ns codes at tt as they were. The convert deck runs three frames of
+1 us at 1 MS/s, which at 5 ps would cost about 40 CPU minutes a corner. Its
+figures are a count of failed conversions and the power over two full-scale
+frames, so it was recorded at 50 ps against 25 ps (``benches/steprecord.py
+convert``, decks of this commit).
+
+.. code-block:: text
+
+   =======  =========  ===============  ===========  ===========  =========  ===============  ======
+   Bench    Point      Figure           Step limit   Half         Moved      Tenth of margin  Result
+   =======  =========  ===============  ===========  ===========  =========  ===============  ======
+   convert  tt         range_errors     50p: 0       25p: 0       +0         0                pass
+   convert  tt         power_mw         50p: 0.3458  25p: 0.3457  -0.000106  0.0654           pass
+   convert  tt         code_full_scale  50p: 202     25p: 202     +0         30.9             pass
+   convert  fast       range_errors     50p: 0       25p: 0       +0         0                pass
+   convert  fast       power_mw         50p: 0.5853  25p: 0.5853  -1.4e-05   0.0415           pass
+   convert  fast       code_full_scale  50p: 326     25p: 326     +0         18.5             pass
+   convert  tt, 100 C  range_errors     50p: 0       25p: 0       +0         0                pass
+   convert  tt, 100 C  power_mw         50p: 0.3221  25p: 0.3221  -2.2e-05   0.0678           pass
+   convert  tt, 100 C  code_full_scale  50p: 210     25p: 209     -1         30.1             pass
+   =======  =========  ===============  ===========  ===========  =========  ===============  ======
+
+   step_record_failures = 0
+
+The convert deck passes at all three points and keeps 50 ps. Its full-scale
+code is recorded without a margin, and reads 202 at tt against the 205 of
+the lap trace at 5 ps, so the codes of this deck are not taken as figures.
+
+The supply-noise bench was recorded in the same way at 50 ps against 25 ps
+and stopped once a point had failed. At tt and at fast the quiet code and
+the codes of the phases that had ended were equal at both limits (88 at tt,
+141 at fast). At tt and 100 C the 2.5 ns phase read 93 at 50 ps and 92 at
+25 ps, against a quiet code of 92 at both, so the code shift moved by one,
+which fails. supply_noise therefore runs at 5 ps, the limit that the lap
+trace passes, as the transfer does. Neither has been recorded on its own
+figure at 5 ps against 2.5 ps, which would cost over 1000 CPU minutes, and
+the lap trace stands in for their frames.
+
+5 Settings in use
 =================
 
 The table below gives the step limit of every deck after this record.
@@ -216,22 +290,18 @@ The table below gives the step limit of every deck after this record.
 Deck                        Step limit  Step record
 ==========================  ==========  =====================================================
 lsb                         5 ps        passes (section 2)
-loop                        5 ps        passes at tt and fast, not recorded at tt and 100 C
+loop                        5 ps        passes where its budget is met (section 2)
+mismatch                    5 ps        passes where its budget is met (section 2)
 lsb_supply                  5 ps        passes
 lsb_temp                    5 ps        row missed at tt, fails at fast
 flop_reset                  10 ps       passes
 ref_startup                 20 ns       passes
 vrefh_sweep                 5 ps        passes where its budget is met
-whole-converter decks       50 ps       fails, and 5 ps passes except the gate change at fast
+convert                     50 ps       passes on its own figures (section 4)
+transfer, supply_noise      5 ps        the lap trace passes at tt and at tt and 100 C, and fails only for the gate change at fast
+boundary, overrange         5 ps        as transfer; run outside CI by make recorded
 ==========================  ==========  =====================================================
 
 At 5 ps the lsb_temp deck did not end within the 30-minute time-out of a
 deck in the clean-clone CI of commit 3c43021, where it shared 8 cores with
 the other benches, so lsb_temp now has 90 minutes and lsb_supply and loop 60.
-
-The whole-converter decks (convert, transfer, supply_noise, boundary,
-overrange) still run at 50 ps in CI, because at 5 ps their frames cost about
-twice as much and CI is already three times over its CPU budget
-(doc/cpu_budget.rst). Their figures in CI therefore carry the step's error,
-and the step record stands in signoff/pending until the frames are cheap
-enough to run at 5 ps.

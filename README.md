@@ -64,14 +64,15 @@ The tests, the unit tests of the measurement scripts, the logic smoke test and t
 
 `make check` ends with `signoff run signoff/trops.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row that is not met yet and every part that is not built yet.
 
-Four targets make the recorded runs that CI does not repeat. Each takes from minutes to about an hour on 8 cores.
+Five targets make the recorded runs that CI does not repeat. Each takes from minutes to a few hours on 8 cores.
 
 | Target | Runs | Record |
 |---|---|---|
 | `make steprecord` | every bench at its step limit and at half of it, at tt, fast and tt at 100 C (`BENCHES="lsb loop"` picks some) | doc/step_record.rst |
 | `make laptrace` | one 9.5 ns conversion with the width at `gate_out` and `loop` on every pass, at tt, fast and tt at 100 C | doc/step_record.rst |
 | `make framecost` | 0.5, 4 and 9.5 ns conversions at tt with their CPU minutes | doc/cpu_budget.rst |
-| `make crossings` | the block benches at the six corner crossings of signoff/crossings.toml | doc/crossings.rst |
+| `make crossings` | the block benches at the six corner crossings of benches/crossings.toml | doc/crossings.rst |
+| `make recorded` | the own rows of benches/recorded.toml (boundary steps and over-range pulses) at every corner, or at `CORNERS=tt,fast` | doc/design_review.rst section 2 |
 
 ## 4 Tools
 
