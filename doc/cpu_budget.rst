@@ -89,8 +89,10 @@ its simulated time, and 5.6 for a 4 ns frame at 5 ps (section 1), 13.7 CPU minut
 at tt), and the block decks' runs at tt of ``signoff sim`` beside other
 simulations (lsb 3.6, lsb_supply 8.0, loop 7.7 and lsb_temp 13.4 CPU
 minutes). Each command bench prints the CPU minutes of its own ngspice runs
-in its log (the line ``# cpu``), and the README gives the total of the
-clean-clone CI.
+in its log (the line ``# cpu``). The clean-clone CI of commit 03b7cdc shared
+its 8 cores with ``make recorded`` for its first 50 minutes, and its transfer
+bench hit the 90-minute time-out with 17 of its 20 frames ended, so the
+whole-converter benches now have longer time-outs (180 and 240 minutes).
 
 4 What remains over
 ===================

@@ -136,7 +136,7 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - high
      - 2 CPU minutes a frame, 200 CPU minutes a run.
      - .ci/run
-     - Open. A first-cut frame at tt costs 1.9 to 7.2 CPU minutes at 50 ps and about twice that at the 5 ps that the step record asks for (doc/cpu_budget.rst).
+     - Open. With the pulse entering at 80 ns a 5 ps frame takes 51 000 to 67 000 steps for 0.5 to 4 ns, and make framecost gave a mean of 7.69 CPU minutes a frame beside other simulations (doc/cpu_budget.rst). The clean-clone CI of commit 03b7cdc failed when its transfer bench hit the 90-minute time-out on a machine shared with make recorded.
    * - R16
      - The gate's width change is over budget at both extreme corners.
      - medium
@@ -190,7 +190,7 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - medium
      - Table of CPU minutes per row.
      - .ci/run
-     - Open. doc/cpu_budget.rst counts the frames of every CI bench. The clean-clone CI of commit 3c43021 took 439 CPU minutes, of which the command benches printed 259.
+     - Open. doc/cpu_budget.rst counts the runs of every CI bench, about 411 CPU minutes in all with every deck at a limit that passes the step record. The clean-clone CI of commit 03b7cdc failed when its transfer bench hit the 90-minute time-out on a machine shared with make recorded.
    * - R25
      - The stretch opens an over-range window.
      - high
@@ -224,15 +224,18 @@ mismatch_lsb       R7, LSB of each sample                           tt, 10      
                                                                     samples      in one sample
 gate_mismatch      R7 and R16, sigma of the gate's width change     tt, 10       35.2 ps, missed (limit 3)
                                                                     samples
-boundary_steps     R1 and R6, quarter-LSB steps across fine codes   all five     tt still running when this
-                   7 to 9 (codes 23 to 25) and the wrap to code 32               table was written
+boundary_steps     R1 and R6, quarter-LSB steps across fine codes   all five     0 bad steps at tt, other
+                   7 to 9 (codes 23 to 25) and the wrap to code 32               corners not run
 overrange_flagged  R9, 13 ns, 35 ns and held pulses                 all five     0 misses at tt, other
                                                                                  corners not run
 =================  ===============================================  ===========  ==========================
 
 The mismatch figures come from ``signoff sim signoff/trops.toml mismatch
 --corner tt --samples 10`` (seeds 1 to 10). The boundary and overrange
-figures come from ``make recorded CORNERS=tt`` with a 5 ps limit. At typical
+figures come from ``make recorded CORNERS=tt`` with a 5 ps limit, which took
+192.3 and 35.5 CPU minutes for the two benches beside a CI run. The
+quarter-LSB steps read codes 23 to 25 over 0.969 to 1.088 ns and 31 to 34
+over 1.350 to 1.469 ns, one code at a time. At typical
 the loop is 16 ns long, so the 13 ns pulse does not meet its own leading
 edge and converts to a valid code of 280, above the 205 of 9.5 ns. The row
 accepts that result, because the failure of R9 was an over-range pulse read
