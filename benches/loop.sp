@@ -16,6 +16,9 @@ TROPS loop: loop delay and width change of the input gate
 .control
 set num_threads=1
 option klu
+* Under KLU the transient operating point of the regulated reference fails
+* without a shunt. 1 Tohm on every node leaks 2 pA at most.
+option rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Over range
@@ -109,6 +112,24 @@ end
 set change_9n9 = "$&change_9n9"
 set loop_9n9 = "$&loop_9n9"
 set loop_delay = "$&loop_delay"
+
+* ------------------------------------------------------------------------------
+* Over range just under the loop delay
+* ------------------------------------------------------------------------------
+* A pulse 0.2 ns shorter than the loop has left pulse_in when its leading edge
+* returns, but its stretch is still being injected, so ovr must set.
+
+let width = $loop_delay*1e-9 - 0.2e-9
+let stop_time = 23n + $pass + 1n
+set width = "$&width"
+set stop_time = "$&stop_time"
+alterparam width = $width
+reset
+tran 10p $stop_time 0 $&step_limit
+meas tran half_vdd find v(vdd) at=22n
+meas tran ovr_near_peak max v(ovr) from=21n to=$stop_time
+let ovr_near = ovr_near_peak gt half_vdd/2
+set ovr_near = "$&ovr_near"
 
 * ------------------------------------------------------------------------------
 * Minimum plus 4 LSB at the loop
@@ -245,6 +266,7 @@ echo "busy_ok = $busy_good"
 echo "second_blocked = $blocked"
 echo "ovr_clear = $ovr_low"
 echo "ovr_set = $ovr_set"
+echo "ovr_set_under_loop = $ovr_near"
 .endc
 
 .end

@@ -16,6 +16,9 @@ TROPS mismatch: cell shrinks of line A and gate change of one sample
 .control
 set num_threads=1
 option klu
+* Under KLU the transient operating point of the regulated reference fails
+* without a shunt. 1 Tohm on every node leaks 2 pA at most.
+option rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * One 4.3 ns pulse, once round the loop
