@@ -4,7 +4,17 @@
 
 `timescale 1ns / 1ps
 
-module trops_logic (
+module trops_logic #(
+    parameter int CLOCK_PS    = 5000,
+    parameter int CLEAR_NS    = 10,
+    parameter int DEAD_NS     = 35,
+    parameter int SETTLE_NS   = 10,
+    parameter int NO_PULSE_NS = 100,
+    parameter int TIMEOUT_NS  = 760,
+    parameter int LOOP_MAX_NS = 30,
+    parameter int CONVERT_NS  = 600,
+    parameter int FRAME_NS    = 1000
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
@@ -21,12 +31,48 @@ module trops_logic (
 );
 
     // ------------------------------------------------------------------------
-    // Frame timing, in clock cycles
+    // Frame timing
     // ------------------------------------------------------------------------
-    localparam int CLEAR_CYCLES   = 2;
-    localparam int SETTLE_CYCLES  = 2;
-    localparam int DEAD_CYCLES    = 4;
-    localparam int TIMEOUT_CYCLES = 40;
+    // Every window is given in time and rounded up to whole clock cycles.
+    localparam int CLEAR_CYCLES    = (CLEAR_NS * 1000 + CLOCK_PS - 1) / CLOCK_PS;
+    localparam int DEAD_CYCLES     = (DEAD_NS * 1000 + CLOCK_PS - 1) / CLOCK_PS;
+    localparam int SETTLE_CYCLES   = (SETTLE_NS * 1000 + CLOCK_PS - 1) / CLOCK_PS;
+    localparam int NO_PULSE_CYCLES = (NO_PULSE_NS * 1000 + CLOCK_PS - 1) / CLOCK_PS;
+    localparam int TIMEOUT_CYCLES  = (TIMEOUT_NS * 1000 + CLOCK_PS - 1) / CLOCK_PS;
+    localparam int LOOP_CYCLES     = (LOOP_MAX_NS * 1000 + CLOCK_PS - 1) / CLOCK_PS;
+    localparam int CONVERT_CYCLES  = (CONVERT_NS * 1000 + CLOCK_PS - 1) / CLOCK_PS;
+
+    localparam int CYCLE_MAX = TIMEOUT_CYCLES > CLEAR_CYCLES && TIMEOUT_CYCLES > SETTLE_CYCLES
+                               ? TIMEOUT_CYCLES
+                               : (CLEAR_CYCLES > SETTLE_CYCLES ? CLEAR_CYCLES : SETTLE_CYCLES);
+    localparam int CYCLE_BITS     = $clog2(CYCLE_MAX + 1);
+    localparam int UNCHANGED_BITS = $clog2(DEAD_CYCLES + 1);
+
+    // ------------------------------------------------------------------------
+    // Elaboration checks
+    // ------------------------------------------------------------------------
+    // A lap can leave the lap pair unchanged for its own length plus the
+    // sample that lands just before the change, so the dead window must be
+    // at least one cycle longer than the slowest loop.
+    if (CLOCK_PS < 1 || CLEAR_NS < 1 || DEAD_NS < 1 || SETTLE_NS < 1
+        || NO_PULSE_NS < 1 || TIMEOUT_NS < 1 || LOOP_MAX_NS < 1 || CONVERT_NS < 1)
+    begin : bad_window
+        $error("trops_logic: clock period and every window must be positive");
+    end
+    if (DEAD_CYCLES < LOOP_CYCLES + 1) begin : short_dead_window
+        $error("trops_logic: DEAD_NS must exceed LOOP_MAX_NS by at least one clock cycle");
+    end
+    if (TIMEOUT_CYCLES < NO_PULSE_CYCLES + CONVERT_CYCLES + DEAD_CYCLES + 3) begin : short_timeout
+        $error("trops_logic: TIMEOUT_NS must cover NO_PULSE_NS, CONVERT_NS, DEAD_NS and the synchroniser");
+    end
+    if ((CLEAR_CYCLES + TIMEOUT_CYCLES + SETTLE_CYCLES + 2) * CLOCK_PS > FRAME_NS * 1000)
+    begin : long_frame
+        $error("trops_logic: clear, time-out and settle do not fit in FRAME_NS");
+    end
+    if (CYCLE_MAX >= 2 ** CYCLE_BITS || DEAD_CYCLES >= 2 ** UNCHANGED_BITS)
+    begin : narrow_counter
+        $error("trops_logic: a cycle count does not fit its counter");
+    end
 
     typedef enum logic [1:0] {
         IDLE   = 2'd0,
@@ -140,20 +186,23 @@ module trops_logic (
     // ------------------------------------------------------------------------
     state_t  state;
     ending_t ending;
-    logic [5:0] cycles;
-    logic [2:0] unchanged;
-    logic       pulse_seen;
-    logic       pulse_dead;
+    logic [CYCLE_BITS-1:0]     cycles;
+    logic [UNCHANGED_BITS-1:0] unchanged;
+    logic                      pulse_seen;
+    logic                      pulse_dead;
+    logic                      no_pulse;
 
-    assign pulse_dead = pulse_seen && unchanged == 3'(DEAD_CYCLES - 1)
+    assign pulse_dead = pulse_seen && unchanged == UNCHANGED_BITS'(DEAD_CYCLES - 1)
                         && gray_sync == gray_last;
+    assign no_pulse   = !pulse_seen && !busy_sync
+                        && cycles == CYCLE_BITS'(NO_PULSE_CYCLES - 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= IDLE;
             ending     <= END_NORMAL;
-            cycles     <= 6'd0;
-            unchanged  <= 3'd0;
+            cycles     <= '0;
+            unchanged  <= '0;
             pulse_seen <= 1'b0;
             arm        <= 1'b0;
             clear      <= 1'b0;
@@ -169,7 +218,7 @@ module trops_logic (
                 IDLE: begin
                     if (start) begin
                         state  <= CLEAR;
-                        cycles <= 6'd0;
+                        cycles <= '0;
                         clear  <= 1'b1;
                         valid  <= 1'b0;
                         ovf    <= 1'b0;
@@ -178,11 +227,11 @@ module trops_logic (
                 end
 
                 CLEAR: begin
-                    cycles <= cycles + 6'd1;
-                    if (cycles == 6'(CLEAR_CYCLES - 1)) begin
+                    cycles <= cycles + CYCLE_BITS'(1);
+                    if (cycles == CYCLE_BITS'(CLEAR_CYCLES - 1)) begin
                         state      <= ARMED;
-                        cycles     <= 6'd0;
-                        unchanged  <= 3'd0;
+                        cycles     <= '0;
+                        unchanged  <= '0;
                         pulse_seen <= 1'b0;
                         clear      <= 1'b0;
                         arm        <= 1'b1;
@@ -191,16 +240,16 @@ module trops_logic (
                 end
 
                 ARMED: begin
-                    cycles <= cycles + 6'd1;
+                    cycles <= cycles + CYCLE_BITS'(1);
 
                     if (busy_sync) begin
                         pulse_seen <= 1'b1;
                     end
 
                     if (!pulse_seen || gray_sync != gray_last) begin
-                        unchanged <= 3'd0;
+                        unchanged <= '0;
                     end else begin
-                        unchanged <= unchanged + 3'd1;
+                        unchanged <= unchanged + UNCHANGED_BITS'(1);
                     end
 
                     if (ovr_sync || full_sync) begin
@@ -213,18 +262,18 @@ module trops_logic (
                         ending <= END_OVER;
                     end
 
-                    if (ovr_sync || full_sync || pulse_dead
-                        || cycles == 6'(TIMEOUT_CYCLES - 1)) begin
+                    if (ovr_sync || full_sync || pulse_dead || no_pulse
+                        || cycles == CYCLE_BITS'(TIMEOUT_CYCLES - 1)) begin
                         state  <= SETTLE;
-                        cycles <= 6'd0;
+                        cycles <= '0;
                         arm    <= 1'b0;
                         ready  <= 1'b0;
                     end
                 end
 
                 SETTLE: begin
-                    cycles <= cycles + 6'd1;
-                    if (cycles == 6'(SETTLE_CYCLES - 1)) begin
+                    cycles <= cycles + CYCLE_BITS'(1);
+                    if (cycles == CYCLE_BITS'(SETTLE_CYCLES - 1)) begin
                         state <= IDLE;
                         done  <= 1'b1;
                         if (ending == END_NORMAL && !lap_full) begin
