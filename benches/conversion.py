@@ -23,16 +23,18 @@ STEP_OPTIONS = "option klu"
 STEP_LIMIT = "5p"
 STEP_LIMIT_FORM = re.compile(r"^\d+(\.\d+)?[pn]$")
 
-# start is sampled by the clock edge at 30 ns, so arm and ready rise at 70 ns
-# and the pulse enters 10 ns later. Every nanosecond before the pulse costs
-# 200 time steps at a 5 ps limit. The frame of the specification is 1 us, so
-# a conversion that has not ended by then is a failure.
-START_AT_NS = 14.0
-PULSE_AT_NS = 80.0
-FRAME_END_NS = PULSE_AT_NS + 1000.0
+# The 200 MHz clock samples start at 7.5 ns, the first edge after the reset
+# is released, so clear lasts to 17.5 ns and arm then rises. The pulse enters
+# 2.5 ns later. Every nanosecond before the pulse costs 200 time steps at a
+# 5 ps limit. The frame of the specification is 1 us, so a conversion that
+# has not ended by then is a failure.
+START_AT_NS = 4.0
+PULSE_AT_NS = 20.0
+FRAME_END_NS = START_AT_NS + 1000.0
 
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
-READOUT = ("done", "code", "valid", "ovf", "t_done_ns", "t_disarm_ns", "t_last_tap_ns")
+READOUT = ("done", "code", "valid", "ovf", "t_done_ns", "t_disarm_ns", "t_last_tap_ns",
+           "time_steps", "t_end_ns")
 
 
 class ConversionError(Exception):
@@ -162,6 +164,10 @@ echo "ovf = $&conversion_ovf"
 echo "t_done_ns = $&t_done_ns"
 echo "t_disarm_ns = $&t_disarm_ns"
 echo "t_last_tap_ns = $&t_last_tap_ns"
+let time_steps = length(time)
+let t_end_ns = time[last]*1e9
+echo "time_steps = $&time_steps"
+echo "t_end_ns = $&t_end_ns"
 {trace_lines}
 .endc
 

@@ -12,12 +12,12 @@ TROPS convert: full-scale and shortest pulses at 1 MS/s
 +      sim_args=["$ROOT/build/rtl/trops_logic.vvp"] delay=10p
 
 * three frames of 1 us: 9.5 ns, 9.5 ns, 0.5 ns
-vstart start_a 0 pwl(0 0 14n 0 14.1n {vdd} 34n {vdd} 34.1n 0
-+                    1014n 0 1014.1n {vdd} 1034n {vdd} 1034.1n 0
-+                    2014n 0 2014.1n {vdd} 2034n {vdd} 2034.1n 0)
-vpulse pulse_source 0 pwl(0 0 80n 0 80.1n {vdd} 89.5n {vdd} 89.6n 0
-+                         1080n 0 1080.1n {vdd} 1089.5n {vdd} 1089.6n 0
-+                         2080n 0 2080.1n {vdd} 2080.5n {vdd} 2080.6n 0)
+vstart start_a 0 pwl(0 0 4n 0 4.1n {vdd} 24n {vdd} 24.1n 0
++                    1004n 0 1004.1n {vdd} 1024n {vdd} 1024.1n 0
++                    2004n 0 2004.1n {vdd} 2024n {vdd} 2024.1n 0)
+vpulse pulse_source 0 pwl(0 0 20n 0 20.1n {vdd} 29.5n {vdd} 29.6n 0
++                         1020n 0 1020.1n {vdd} 1029.5n {vdd} 1029.6n 0
++                         2020n 0 2020.1n {vdd} 2020.5n {vdd} 2020.6n 0)
 
 .save v(done_a) v(valid_a) v(ovf_a) v(arm) v(vdda) v(core_vdd)
 .save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8)
@@ -30,8 +30,8 @@ vpulse pulse_source 0 pwl(0 0 80n 0 80.1n {vdd} 89.5n {vdd} 89.6n 0
 set num_threads=1
 option klu
 * The run ends when the third frame's done has fallen with valid high, since
-* nothing follows it.
-stop when time > 2.05u when v(valid_a) > 0.5 when v(done_a) < 0.1
+* nothing follows it. The third frame's start clears valid at 2.0075 us.
+stop when time > 2.01u when v(valid_a) > 0.5 when v(done_a) < 0.1
 tran 10p 3u 0 $&step_limit
 
 meas tran half find v(core_vdd) at=40n

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import resource
 
 import conversion
 
@@ -21,8 +22,12 @@ def main():
     text = conversion.deck_text(args.width, header, netlist, 1.8)
     readout = conversion.run_one(folder, "conversion", text)
     reasons = conversion.conversion_errors(readout)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"width {args.width} ns: code {readout['code']}, valid {readout['valid']:.0f}, "
           f"ovf {readout['ovf']:.0f}" + (" (" + ", ".join(reasons) + ")" if reasons else ""))
+    print(f"done at {readout['t_done_ns']:.1f} ns, run ends at {readout['t_end_ns']:.1f} ns, "
+          f"{readout['time_steps']:.0f} time steps, "
+          f"{(usage.ru_utime + usage.ru_stime) / 60:.2f} CPU min")
 
 
 if __name__ == "__main__":

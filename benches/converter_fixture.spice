@@ -48,8 +48,9 @@ alogic [clk rst_n start busy_d ovr_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d]
 +      [arm_d clear_d ready done valid ovf code8 code7 code6 code5 code4 code3 code2 code1 code0]
 +      trops_logic_cosim
 
-aclock vdd clk clock_50m
-.model clock_50m d_osc cntl_array=[0 2] freq_array=[50meg 50meg]
+* 200 MHz, the clock period that trops_logic's windows are derived for
+aclock vdd clk clock_200m
+.model clock_200m d_osc cntl_array=[0 2] freq_array=[200meg 200meg]
 +      duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
 
 ain [rst_n_a start_a busy ovr q8 q7 q6 q5 q4 q3 q2 q1]
@@ -66,6 +67,7 @@ aread [ready done valid ovf code8 code7 code6 code5 code4 code3 code2 code1 code
 +      input_load=1f t_rise=50p t_fall=50p
 
 * reset
-* rst_n must rise after the first clock edge at 10 ns. Released earlier, it
-* left the logic unreset and no conversion started.
-vrst rst_n_a 0 pwl(0 0 12n 0 12.1n {vdd})
+* The logic is reset only by the first clock edge at 2.5 ns, which it sees
+* with rst_n still low. Released before that edge, rst_n left it unreset and
+* no conversion started.
+vrst rst_n_a 0 pwl(0 0 3.5n 0 3.6n {vdd})

@@ -27,7 +27,9 @@ def main():
         minutes = (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime) / 60
         total += minutes
         # ru_maxrss of the children is the largest of any one child, in kB
-        print(f"{width} ns: code {readout['code']}, {minutes:.2f} CPU min, "
+        print(f"{width} ns: code {readout['code']}, valid {readout['valid']:.0f}, "
+              f"ovf {readout['ovf']:.0f}, ends at {readout['t_end_ns']:.1f} ns, "
+              f"{readout['time_steps']:.0f} time steps, {minutes:.2f} CPU min, "
               f"peak of any run so far {after.ru_maxrss / 1e6:.2f} GB")
     print(f"frame_cpu_mean_min = {total / len(WIDTHS_NS):.2f}")
 

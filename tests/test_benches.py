@@ -75,7 +75,7 @@ class SupplyNoise(unittest.TestCase):
         text = supply_noise.aggressors(2.5, 1.8)
         self.assertEqual(text.count("sky130_fd_sc_hd__buf_2"), 16)
         self.assertEqual(text.count(" 10f"), 16)
-        self.assertIn("82.5n", text)
+        self.assertIn("22.5n", text)
 
 
 if __name__ == "__main__":

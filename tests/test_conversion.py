@@ -2,7 +2,9 @@
 # test_conversion.py  readout and INL of the conversion benches
 # ------------------------------------------------------------------------------
 
+import math
 import pathlib
+import re
 import sys
 import unittest
 
@@ -20,6 +22,8 @@ ovf = 0.000000e+00
 t_done_ns = 4.213000e+02
 t_disarm_ns = 3.804000e+02
 t_last_tap_ns = 3.120000e+02
+time_steps = 8.502100e+04
+t_end_ns = 4.213500e+02
 """
 
 
@@ -117,7 +121,7 @@ class Deck(unittest.TestCase):
 
     def test_width_and_threshold_reach_the_deck(self):
         text = conversion.deck_text(2.75, "header.spice", "cells.spice", 1.7)
-        self.assertIn("82.75n 1.7 82.85n 0)", text)
+        self.assertIn("22.75n 1.7 22.85n 0)", text)
         self.assertIn("v(arm)=0.85 fall=1", text)
 
     def test_bad_width_fails(self):
@@ -125,6 +129,42 @@ class Deck(unittest.TestCase):
             conversion.deck_text(0, "header.spice", "cells.spice", 1.8)
         with self.assertRaises(conversion.ConversionError):
             conversion.deck_text(-1, "header.spice", "cells.spice", 1.8)
+
+
+class Timeline(unittest.TestCase):
+    """Reset, start and pulse times of the decks against the clock and the logic."""
+
+    def setUp(self):
+        fixture = (conversion.ROOT / "benches" / "converter_fixture.spice").read_text()
+        rtl = (conversion.ROOT / "rtl" / "trops_logic.sv").read_text()
+        self.period_ns = 1e3 / float(re.search(r"freq_array=\[(\d+)meg", fixture).group(1))
+        self.release_ns = float(re.search(r"^vrst rst_n_a 0 pwl\(0 0 ([\d.]+)n", fixture, re.M).group(1))
+        self.clock_ps = int(re.search(r"CLOCK_PS\s*=\s*(\d+)", rtl).group(1))
+        self.clear_ns = int(re.search(r"CLEAR_NS\s*=\s*(\d+)", rtl).group(1))
+
+    def first_edge_after(self, time_ns):
+        return self.period_ns * (math.floor(time_ns / self.period_ns - 0.5) + 1.5)
+
+    def test_clock_is_the_logic_clock(self):
+        self.assertAlmostEqual(self.period_ns * 1000, self.clock_ps, places=6)
+
+    def test_reset_released_between_first_edge_and_start(self):
+        self.assertGreater(self.release_ns, self.period_ns / 2 + 0.5)
+        self.assertLess(self.release_ns, conversion.START_AT_NS)
+        self.assertGreater(self.first_edge_after(conversion.START_AT_NS) - conversion.START_AT_NS, 0.5)
+
+    def test_pulse_comes_after_arm(self):
+        sample = self.first_edge_after(conversion.START_AT_NS)
+        arm = sample + math.ceil(self.clear_ns / self.period_ns) * self.period_ns
+        self.assertAlmostEqual(arm, 17.5)
+        self.assertGreaterEqual(conversion.PULSE_AT_NS - arm, 2.0)
+
+    def test_convert_deck_frames_start_like_the_single_conversions(self):
+        deck = (conversion.ROOT / "benches" / "convert.sp").read_text()
+        starts = re.findall(r"(\d+)n 0 \1\.1n \{vdd\}", deck)
+        self.assertEqual(len(starts), 6)
+        offsets = sorted(float(t) % 1000 for t in starts)
+        self.assertEqual(offsets, [conversion.START_AT_NS] * 3 + [conversion.PULSE_AT_NS] * 3)
 
 
 if __name__ == "__main__":

@@ -16,32 +16,32 @@ alogic [clk rst_n start busy ovr q8 q7 q6 q5 q4 q3 q2 q1]
 .model trops_logic_cosim d_cosim simulation="ivlng"
 +      sim_args=["$ROOT/build/rtl/trops_logic.vvp"] delay=10p
 
-aclock vdd clk clock_50m
-.model clock_50m d_osc cntl_array=[0 2] freq_array=[50meg 50meg]
+aclock vdd clk clock_200m
+.model clock_200m d_osc cntl_array=[0 2] freq_array=[200meg 200meg]
 +      duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
 
 * ------------------------------------------------------------------------------
 * Bench and core emulation
 * ------------------------------------------------------------------------------
-* The core is reduced to PWL sources. After arm rises, the pulse ends at
-* 110 ns (busy), q8 falls twice (two laps), and the last lap stops after
-* cell 3, so the code must be 16 * 2 + 3 = 35.
+* The core is reduced to PWL sources. After arm rises at 17.5 ns, the
+* pulse ends at 25 ns (busy), q8 falls twice in laps of 12 ns, and the last
+* lap stops after cell 3, so the code must be 16 * 2 + 3 = 35.
 *
-* rst_n must start low and rise later. Icarus starts every input at 0, and
-* a node that is already high at time zero never reaches it.
-vrst   rst_n_a 0 pwl(0 0  30n 0  30.1n {vsup})
-vstart start_a 0 pwl(0 0  45n 0  45.1n {vsup}  65n {vsup}  65.1n 0)
-vbusy  busy_a  0 pwl(0 0 110n 0 110.1n {vsup})
+* rst_n must start low and rise after the first clock edge at 2.5 ns. Icarus
+* starts every input at 0, so only that edge resets the logic.
+vrst   rst_n_a 0 pwl(0 0  3.5n 0  3.6n {vsup})
+vstart start_a 0 pwl(0 0  4n 0  4.1n {vsup}  24n {vsup}  24.1n 0)
+vbusy  busy_a  0 pwl(0 0 25n 0 25.1n {vsup})
 vovr   ovr_a   0 0
-vq8    q8_a    0 pwl(0 0 104n 0 104.1n {vsup} 108n {vsup} 108.1n 0
-+                    115n 0 115.1n {vsup} 119n {vsup} 119.1n 0)
+vq8    q8_a    0 pwl(0 0 24n 0 24.1n {vsup} 30n {vsup} 30.1n 0
++                    36n 0 36.1n {vsup} 42n {vsup} 42.1n 0)
 vq7    q7_a    0 0
 vq6    q6_a    0 0
 vq5    q5_a    0 0
 vq4    q4_a    0 0
-vq3    q3_a    0 pwl(0 0 123n 0 123.1n {vsup})
-vq2    q2_a    0 pwl(0 0 122n 0 122.1n {vsup})
-vq1    q1_a    0 pwl(0 0 121n 0 121.1n {vsup})
+vq3    q3_a    0 pwl(0 0 44n 0 44.1n {vsup})
+vq2    q2_a    0 pwl(0 0 43n 0 43.1n {vsup})
+vq1    q1_a    0 pwl(0 0 42n 0 42.1n {vsup})
 
 ain [rst_n_a start_a busy_a ovr_a q8_a q7_a q6_a q5_a q4_a q3_a q2_a q1_a]
 +   [rst_n start busy ovr q8 q7 q6 q5 q4 q3 q2 q1] to_logic
@@ -54,7 +54,7 @@ aout [arm clear ready done valid ovf code8 code7 code6 code5 code4 code3 code2 c
 
 .control
 set num_threads=1
-tran 0.1n 400n
+tran 0.1n 200n
 
 * A failed meas leaves its old value, so every figure starts invalid
 let t_done = -1
