@@ -197,6 +197,17 @@ the reset at 2 ns and ``start`` at 12 ns. With the reset released at 10 or
 clock's first rising edge comes at 10 ns. The cause inside the d_cosim shim
 was not traced further.
 
-Fix: the decks release the reset at 12 ns and raise ``start`` at 14 ns, so
-that ``clear`` rises at 30 ns, ``arm`` at 70 ns and the pulse enters at
+Fix: the decks released the reset at 12 ns and raised ``start`` at 14 ns,
+so that ``clear`` rose at 30 ns, ``arm`` at 70 ns and the pulse entered at
 80 ns.
+
+When the bench clock moved to 200 MHz, whose first rising edge comes at
+2.5 ns, the release was searched again in a hand run of the logic alone in
+d_cosim (``start`` half a nanosecond after the release). Released at 0.5,
+1.5, 2.0 and 2.4 ns the logic never raised ``clear``. Released at 2.6, 3.0,
+3.5 and 5 ns it raised ``clear`` at 7.5 ns and ``arm`` at 17.5 ns. This
+agrees with d_cosim starting every input at 0. The asynchronous reset branch
+then never sees a falling edge of ``rst_n``, and only a clock edge taken
+with ``rst_n`` low resets the logic. The decks now release the reset at 3.5 ns and raise
+``start`` at 4 ns, and the pulse enters at 20 ns
+(doc/logic_timing.rst).
