@@ -91,6 +91,10 @@ let supply_power = v(vdda)*i(vsense_vdda) + v(core_vdd)*i(vsense_vdd)
 meas tran energy integ supply_power from=0 to=2u
 let power_mw = energy/2u*1000
 echo "power_mw = $&power_mw"
+let time_steps = length(time)
+let t_end_ns = time[length(time) - 1]*1e9
+echo "time_steps = $&time_steps"
+echo "t_end_ns = $&t_end_ns"
 .endc
 
 .end

@@ -49,6 +49,34 @@ models. The gate's 260 inverters hold half of the transistors, and the short
 gate of the wide cell (doc/corners.rst section 4) would remove about 300 of
 them.
 
+The bench clock then moved from 50 to 200 MHz, with the logic's windows
+given in time (doc/logic_timing.rst). The reset is released at 3.5 ns, the
+pulse enters at 20 ns, and ``done`` rises 55 to 60 ns after the last change
+of the lap pair instead of about 150 ns. The table below gives single
+conversions at tt and 5 ps of the wide cell behind the 260-stage gate and
+the first-cut reference (commit bdf9b43), at 50 MHz with the pulse at 80 ns
+and at 200 MHz with the pulse at 20 ns (``make conversion``, and the same
+deck at 50 MHz on a copy of that commit's fixture and logic). They ran beside
+three to six other simulations on 8 cores, so the CPU minutes compare only
+roughly.
+
+=========  =========  ============  ==========  ====  ===========
+Width      Clock      ``done`` at   Time steps  Code  CPU minutes
+=========  =========  ============  ==========  ====  ===========
+0.5 ns     50 MHz     250.0 ns      50668       15    5.98
+0.5 ns     200 MHz    77.5 ns       16173       15    2.48
+4 ns       50 MHz     390.0 ns      78782       120   12.03
+4 ns       200 MHz    227.5 ns      46279       120   7.68
+9.5 ns     50 MHz     610.0 ns      122971      285   14.90
+9.5 ns     200 MHz    437.5 ns      88462       285   17.81
+=========  =========  ============  ==========  ====  ===========
+
+Every code, ``valid`` and ``ovf`` stays as it was. The faster clock removes
+32 500 to 34 500 time steps from every frame, 68% of a 0.5 ns frame, 41% of a
+4 ns frame and 28% of a 9.5 ns frame. The CPU time of a step rose with the
+load of the machine (7.1 to 12.1 ms), so the steps are the figure to
+compare.
+
 2 Step limit of each bench
 ==========================
 
@@ -97,15 +125,17 @@ whole-converter benches now have longer time-outs (180 and 240 minutes).
 4 What remains over
 ===================
 
-With every deck at a limit that passes the step record, CI needs about twice
-its budget, and the conversion frames take nearly three quarters of it. In a 4 ns frame
-at 5 ps about 230 of the 330 ns simulated are idle: 80 ns before the pulse
-and about 150 ns after its last lap, while the logic waits four unchanged
-clock cycles and two more before ``done``. The step record wins over the
-budget, so the budget stays in signoff/pending. The two items that would
-bring it down most, neither of them made yet, are given below.
+With every deck at a limit that passes the step record, CI needed about
+twice its budget, and the conversion frames took nearly three quarters of
+it. The 200 MHz clock (section 1) removes the idle time that the logic set.
+If the CPU time of a step stays as it was, the time steps of section 1
+bring the transfer's 20 frames from 117 to about 71 CPU minutes (0.61 of
+their steps) and the 25 supply-noise frames from 140 to about 82 (0.59),
+so CI would need about 307 CPU minutes. This estimate has not been checked
+by a run of CI. The step record wins over the budget, so the budget stays
+in signoff/pending. The items that would bring it down further are given
+below.
 
 1. The short gate of the wide cell, which removes about 300 of the 1180
    transistors from every time step.
-2. A shorter wait after the last lap. The 150 ns are set by the logic's
-   clock cycles, so this is a change of the logic and its bench.
+2. Fewer or shorter frames and trains, row by row, each with its reason.

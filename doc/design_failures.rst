@@ -211,3 +211,23 @@ then never sees a falling edge of ``rst_n``, and only a clock edge taken
 with ``rst_n`` low resets the logic. The decks now release the reset at 3.5 ns and raise
 ``start`` at 4 ns, and the pulse enters at 20 ns
 (doc/logic_timing.rst).
+
+15 Time reversal in the Icarus shim in the convert deck at 200 MHz
+==================================================================
+
+With the bench clock at 200 MHz the convert deck at tt and its 50 ps step
+limit printed two errors of the Icarus shim, ``time reversal
+(4.37499e-07->4.374871646e-07)`` and ``(1.017499e-06->1.017489358e-06)``
+(``signoff sim signoff/trops.toml convert --corner tt``). Both lie 10 to
+13 ps behind a clock edge at which a logic output switches (``done`` of the
+first frame at 437.5 ns, ``arm`` of the second at 1017.5 ns). ngspice then
+rejected a time step that had already carried the shim past the edge. The
+run went on and read the same codes (287, 287 and 15) and power (0.946 mW)
+as at 50 MHz, but sign-off counts the error lines as a failed run, so
+``function_corners`` and ``power`` were not measured. The conversion decks
+at 5 ps printed no such error in any of their six runs at 200 MHz.
+
+Fix: not made yet. The convert deck needs a step limit at which the shim
+stays in order with four times as many clock edges, for example the 25 ps
+against which its figures were already recorded, and that limit must be run
+at tt, slow and fast before it is adopted.
