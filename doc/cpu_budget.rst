@@ -76,6 +76,10 @@ Every code, ``valid`` and ``ovf`` stays as it was. The faster clock removes
 4 ns frame and 28% of a 9.5 ns frame. The CPU time of a step rose with the
 load of the machine (7.1 to 12.1 ms), so the steps are the figure to
 compare.
+``make framecost`` at 200 MHz gave the same codes and time steps, and
+3.50, 9.47 and 19.04 CPU minutes for 0.5, 4 and 9.5 ns (a mean of 10.67),
+beside 6 to 12 other simulations (one-minute load 6.0 to 12.1 on 8 cores),
+so those minutes say more about the load than about the frames.
 
 2 Step limit of each bench
 ==========================
