@@ -212,6 +212,56 @@ with ``rst_n`` low resets the logic. The decks now release the reset at 3.5 ns a
 ``start`` at 4 ns, and the pulse enters at 20 ns
 (doc/logic_timing.rst).
 
+15 Gate width change that follows the ``vdelay`` feed
+=====================================================
+
+The short gate runs its 112-stage chain from ``vdelay``, which is fed from
+``vdda`` through a metal resistor and held by about 39 pF of MIM. With a
+3 ohm feed the loop deck at fast moved a width by -3.6 ps at the cells'
+minimum width and +2.8 ps at 9.9 ns. The filter's corner, about 1.4 GHz,
+lies above the ringing of the package inductance with the decoupling (near
+650 MHz), so the chain still saw the supply bounce of its own edges.
+
+Fix: a feed of about 6 ohm (res_generic_m1, W 2, L 96) holds fast within
++1.9 ps, but the chain's own droop then widens narrow pulses at tt and
+slow, by up to +3.4 and +3.7 ps at the minimum width plus 4 LSB. No single
+feed holds all three corners within 2 ps, so the gate's systematic change
+is still over budget at tt and slow (doc/corners.rst section 4.1). A 4.5 ohm
+feed was also tried, but its transient operating point at slow had not
+converged after 9 minutes, and the run was stopped.
+
+16 Reference outputs that could drive one way only
+==================================================
+
+In the first attempt of the tracking reference ``vrefh`` was the source of
+an NMOS follower and ``vrefl`` the drain of a diode-connected PMOS. The
+follower can only source and the diode can only pull up, while the cells
+draw charge from ``vrefh`` and return it into ``vrefl`` on every pass. In
+the lsb bench's full-scale train ``vrefh`` fell by 0.2 V and ``vrefl`` rose
+by 0.17 V against ``vdda`` at tt, and the last pulse shrank 12% less than
+the first.
+
+Fix: each output is now copied from its tracking target through a
+five-transistor regulator that drives a pass device and works against a
+standing current, so that both outputs can source and sink. The drift fell
+to +3.7 to +10.5% over the five corners. It is still over the 0.5% budget,
+because the regulators take about three laps to settle (doc/corners.rst
+section 3).
+
+17 Transient operating point of the converter under KLU
+=======================================================
+
+With the regulated reference in the converter the convert deck ended at
+once at tt: gmin and source stepping failed, and the transient operating
+point stopped with "timestep too small" and a singular matrix at a body
+node of a flip-flop device. The same deck passed when run with ngspice's
+own start-up file, and failed only with the sign-off's start-up settings,
+which include ``ngbehavior=hsa``. It passed there without KLU, or with KLU
+and a 1 Tohm shunt on every node.
+
+Fix: the whole-converter, loop and mismatch decks keep KLU and set
+``option rshunt=1e12``. The shunt leaks at most 2 pA from any node.
+
 18 Time reversal in the Icarus shim in the convert deck at 200 MHz
 ==================================================================
 

@@ -7,8 +7,8 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through
 it. Ten findings (R1 to R10) were folded into the plan, and a second reading
-added the case C1. R11 to R26 came from the plan's second review, and their
-rows give where each stands after the work recorded in doc/corners.rst. The table below gives each failing case, its severity, the
+added the case C1. R11 to R26 came from the plan's second review and R27 to R34 from its third,
+and their rows give where each stands with the new blocks in the converter. The table below gives each failing case, its severity, the
 fix, the run that covers it and the present result on the schematic. A run
 named as ``BENCH CORNER`` is ``signoff sim signoff/trops.toml BENCH --corner
 CORNER``, and every bench also runs in CI at the corners of its row.
@@ -112,25 +112,32 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - high
      - Wide cell and a reference that follows process.
      - lsb at every corner, vrefh_sweep
-     - Open. The first cut is still in the converter. The wide cell with the tracking reference gave 30.5 to 59.7 ps over the five corners (doc/corners.rst section 3).
+     - Met on the schematic in its own deck. The wide cell with the regulated
+       tracking reference gives 47.7, 52.5, 32.8, 41.2 and 54.7 ps at
+       tt, slow, fast, skew_fast and skew_slow (lsb, 5 ps,
+       doc/corners.rst section 3), inside 28 to 60 ps but over the 32 to
+       52 ps budget at slow and skew_slow.
    * - R12
      - The first-cut cell saturates near 32 ps at fast.
      - high
      - Largest shrink 36 ps or more at fast before the reference is designed.
      - vrefh_sweep fast and skew_fast
-     - Met by the wide cell in its own deck, 38.8 ps at fast and 50.2 ps at skew_fast. Not in the converter yet.
+     - Met by the wide cell, 38.8 ps at fast and 50.2 ps at skew_fast in its
+       own deck. The cell is in the converter.
    * - R13
      - The supply cancellation holds at DC only.
      - high
      - vrefh decoupled to vdda, AC deck of the reference.
      - supply_noise, AC deck
-     - Open. The tracking reference decouples both outputs to vdda with 20 pF. No AC deck yet.
+     - Open. The regulated reference decouples both outputs to vdda with about
+       20 pF each. No AC deck yet.
    * - R14
      - Droop of vrefh matters more at tt and slow.
      - medium
      - Last shrink of a train within 0.5% of the first.
      - lsb at every corner
-     - Open. The tracking reference drifts 4 to 13% within a train (doc/corners.rst section 3).
+     - Open. The regulated reference drifts +3.7 to +10.5% within a train over
+       the five corners, against 0.5% (lsb, doc/corners.rst section 3).
    * - R15
      - CI does not fit a two-core machine.
      - high
@@ -142,7 +149,11 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - medium
      - Short gate of large stages, mismatch run.
      - loop at every corner, gate_mismatch
-     - Open. The first-cut gate changes a width by +2.5 ps at fast and -3.2 ps at the slow crossings (loop, doc/crossings.rst), and by 35.2 ps sigma with mismatch (mismatch tt, ten samples). The short gate on branch wide (commit 22fd0d9) keeps within 2 ps at tt and slow and reaches +3.28 ps at fast (doc/corners.rst section 4). Its mismatch run is not made.
+     - Partly met. The short gate (320 transistors) gives 1.85 ps sigma over
+       ten samples (gate_mismatch, met) and a systematic change of
+       +3.41, +3.70 and +1.92 ps at tt, slow and fast, over the 2 ps
+       budget at tt and slow (loop, doc/corners.rst section 4.1, design
+       failure 15).
    * - R17
      - The narrowest tap pulse is a runt.
      - medium
@@ -154,13 +165,18 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - high
      - Skewed corners in the limits, reference that follows the skew.
      - lsb and lsb_supply at five corners
-     - Open for the LSB. lsb_supply_sens is met at skew_fast (0.030 %/mV) and skew_slow (0.140 %/mV).
+     - Met for the LSB on the schematic, 41.2 ps at skew_fast and 54.7 ps at
+       skew_slow (lsb).
    * - R19
      - The lsb deck reads more than the converter's cells shrink.
      - medium
      - Eight cells of line A driven as in the loop, line B printed.
      - lsb
-     - Open. make laptrace at 5 ps gives 46.8, 28.8 and 43.7 ps a cell in the running converter at tt, fast and tt at 100 C, against 47.8, 29.3 and 44.9 ps in the lsb deck (doc/step_record.rst section 3). The deck rewritten that way goes in with the wide cell.
+     - Fixed in the deck. The lsb deck drives cell 1 from a driver cell with a
+       train at the corner's own loop period, and prints line B's mean
+       (47.4 ps against 46.9 ps for line A at tt with the first
+       reference attempt). The lap trace of the new converter is not run
+       yet.
    * - R20
      - The gate seemed to lose width in the running converter (withdrawn).
      - none
@@ -196,13 +212,82 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - high
      - ovr also set while the stretched pulse is injected.
      - loop, overrange
-     - Open. It was designed in a gate for the wide cell on a branch that is no longer in the repository (ovr_stretch_set 1 at tt, fast and skew_slow). Neither the converter nor the gate of branch wide has it, and it stands in signoff/pending.
+     - Fixed in the gate. ovr also sets while the loop input is high between
+       the start of injection and busy, and a pulse 0.2 ns shorter than
+       the loop sets ovr at tt, slow and fast (loop,
+       ovr_set_under_loop). The overrange bench does not yet convert the
+       loop delay minus 0.2 and plus 0.5 ns.
    * - R26
      - The conversion decks' step limit is too coarse.
      - high
      - Step record of every bench.
      - make target
      - Open. make steprecord (doc/step_record.rst): the block decks run at 5 ps. lsb and lsb_supply pass against 2.5 ps, and lsb_temp reads 6.13 and 6.19% at tt, over its row. The transfer and supply-noise frames now run at 5 ps, where the lap trace passes except the gate change at fast, and supply_noise failed its own record at 50 ps. The convert deck keeps 50 ps and passes its own record against 25 ps at all three points.
+   * - R27
+     - The new blocks are not in the converter.
+     - high
+     - The wide cell, the short gate and the regulated tracking reference go
+       into the converter in one commit.
+     - .ci/run
+     - Fixed in commit 494a895. The first-cut cell, gate and reference are gone
+       from the tree. The clean-clone CI of that commit gives the
+       figures of the README.
+   * - R28
+     - A frame costs its simulated time at 5 ps, idle or not.
+     - high
+     - 200 MHz bench clock with the logic's windows given in time, pulse at 20
+       ns, short gate.
+     - make framecost, .ci/run
+     - A 4 ns frame at tt ends at 157.6 ns against 330 ns, in 32 869 steps and
+       4.12 CPU minutes beside other runs (convert_once, wide cell,
+       short gate, first reference attempt). The CPU total of the CI is
+       in doc/cpu_budget.rst.
+   * - R29
+     - The wide cell's minimum width lies above the lsb deck's narrow pulse.
+     - high
+     - The deck searches the minimum width.
+     - lsb at five corners
+     - Fixed. The minimum width is 321, 382, 242, 275 and 345 ps at tt, slow,
+       fast, skew_fast and skew_slow, so 0.9 ns after the 0.4 ns stretch
+       lies well above it and the stretch stays.
+   * - R30
+     - Cycle counts re-derived for a faster clock overflow the logic's
+       counters.
+     - high
+     - Windows in nanoseconds, counter widths from $clog2, elaboration checks
+       (doc/logic_timing.rst).
+     - logic smoke test, convert
+     - Fixed in the logic. The dead window is 35 ns against the 30 ns loop
+       budget and the time-out 760 ns. logic_bench is not built yet.
+   * - R31
+     - The tracking reference drifts under the cells' charge.
+     - high
+     - Regulated outputs that source and sink, trains at the corner's own loop
+       period.
+     - lsb at five corners
+     - Open. The drift fell from -14.4 to +8.2% to +3.7 to +10.5% (design
+       failure 16), over the 0.5% budget.
+   * - R32
+     - The first attempt sits on the limits.
+     - high
+     - Second attempt with regulated outputs and a larger PTAT drop.
+     - lsb at five corners, lsb_temp tt
+     - Improved. The ratio of the largest to the smallest corner fell from 1.78
+       to 1.67, fast rose from 29.9 to 32.8 ps, and lsb_temp reads 5.21%
+       at tt (met, the 3% stretch row is missed). Not yet run at 2.5 ps.
+   * - R33
+     - A faster clock alone does not bring CI to 200 CPU minutes.
+     - high
+     - CPU table rebuilt on the new circuit.
+     - .ci/run
+     - Open. doc/cpu_budget.rst gives the CPU time of the clean-clone CI of the
+       new converter.
+   * - R34
+     - The wide cell spends most of the power budget.
+     - medium
+     - Power measured in the convert deck.
+     - convert tt
+     - The clean-clone CI of the new converter gives the power row (README).
 
 2 Own rows
 ==========
@@ -241,3 +326,99 @@ edge and converts to a valid code of 280, above the 205 of 9.5 ns. The row
 accepts that result, because the failure of R9 was an over-range pulse read
 as a valid code at or below full scale. The 35 ns and held pulses end with
 ``ovf``.
+
+3 Review of the new converter
+=============================
+
+The converter with the wide cell, the short gate, the tracking reference
+and the 200 MHz logic was reviewed by working cases through the
+specification, the plan and the new schematics, logic and decks, with short
+simulations of its own. The reviewer's tree held the first reference
+attempt (commit 9854a0d), so the reference figures of R35 and R36 are those
+of the first attempt. The second attempt, which is in the converter, was
+made to answer the same fault, and its figures are given beside them. The
+table below gives each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 24 14 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Result
+   * - R35
+     - The reference moves under the cells' charge within one train. With
+       the first attempt ``vrefl`` rose by 372 mV and ``vrefh`` fell by
+       257 mV against ``vdda`` at skew_fast, and at fast pulses 3 to 10 of
+       the train shrank 23.2 to 28 ps a cell, under the 28 ps limit, while
+       the first and last read 35.6 and 30.4 ps. A transfer built from those
+       shrinks bows by 6 to 17 LSB of INL. ``vrefl`` was still 7.7 mV high
+       1.1 us after the train.
+     - high
+     - Outputs that source and sink with about 60 ohm or less, and a drift
+       row judged on the worst pulse of the train, not the first against the
+       last. The convert deck compares the codes of its two full-scale
+       frames.
+     - lsb at five corners, hand decks saving every pulse
+     - Open. The second attempt regulates both outputs and reads +3.7 to
+       +10.5% first against last, but its pulse-to-pulse course through the
+       train was not run. No drift row exists yet.
+   * - R36
+     - The LSB misses the 32 to 52 ps budget at fast and slow (29.9 and
+       53.1 ps with the first attempt).
+     - medium
+     - Centre again once R35 is fixed.
+     - lsb
+     - Open. The second attempt gives 32.8 ps at fast and 52.5 ps at slow,
+       and 54.7 ps at skew_slow.
+   * - R37
+     - ``ovr`` is set while ``loop`` is high between ``started`` and
+       ``busy``, but recirculation opens only when ``enable`` rises two gate
+       delays after ``busy``. An edge returning in that gap is held and
+       converts with ``valid`` high, a few LSB low, above full scale.
+     - low
+     - Take ``enable`` into the set term instead of ``busy``.
+     - reading of trops_gate
+     - Open. Not changed in this commit.
+   * - R38
+     - The decks print the gate's width change, ``ovr_set_under_loop``,
+       ``busy_ok``, ``second_blocked`` and the load drift, but no row judges
+       them, so a regression of R25 or of the gate passes CI. The overrange
+       bench does not convert the loop delay minus 0.2 and plus 0.5 ns.
+     - medium
+     - Own rows for these figures, and the two widths in the overrange
+       bench.
+     - loop fast (``ovr_set_under_loop = 1``, change 1.23 ps, loop
+       11.93 ns)
+     - Open. The gate's change misses its 2 ps budget at tt and slow, so a
+       row for it would stand in signoff/pending.
+   * - R39
+     - The loop is 11.93 ns at fast in the reviewer's run, under the plan's
+       12 ns (the gate's own runs read 12.03 and 12.04 ns). The
+       specification's 11 ns is met.
+     - low
+     - Two more chain stages, or the budget amended with its reason.
+     - loop fast
+     - Open.
+   * - R40
+     - The no-pulse window waits for ``busy``, which rises at the end of the
+       pulse, so a 9.5 ns pulse arriving 80 ns or more after ``ready`` is
+       rejected with ``valid`` low while it still circulates, and a 0.5 ns
+       pulse at 97 ns likewise (Icarus bench around trops_logic).
+     - low
+     - Use the gate's ``started`` latch as the pulse-seen input, or define
+       the window as an arrival deadline in doc/logic_timing.rst.
+     - hand Icarus bench
+     - Open. The decks present the pulse 2.5 ns after ``arm`` rises.
+
+The reviewer also ran, with no fault found, 200 conversions of a
+behavioural core around trops_logic (loops of 11 to 30 ns, widths of 0.5 to
+9.5 ns, ten clock phases, codes up to 353), the reset release of the smoke
+deck, the reference's operating point at twelve corners and crossings (the
+start-up branch is off at every point, with 14 pA or less in MS1), and the
+minimum width at slow, skew_fast and fast. The ref_startup transient,
+supply_noise, the whole-converter frames, mismatch and the step record of
+the hand decks were not part of the review.

@@ -23,13 +23,13 @@ The blocks are listed in the table below.
 | Block | View | Contents |
 |---|---|---|
 | trops_schmitt | xschem | modified Schmitt inverter, feedback devices on `vrefh` and `vrefl` |
-| trops_cell | xschem | Schmitt inverter, two inverters, output inverter, tap buffer |
-| trops_bias | xschem | VGS/R self-biased reference with start-up, `vrefh` and `vrefl` followers |
-| trops_gate | xschem | 0.4 ns stretch, injection and busy latches, 260-stage width-neutral delay, over-range latch |
+| trops_cell | xschem | wide Schmitt inverter, four large L 0.5 stages that carry the loop delay, output inverter, tap buffer |
+| trops_bias | xschem | self-biased PTAT core with start-up, process-tracking targets for `vrefh` (lvt NMOS follower) and `vrefl` (lvt PMOS diode), each copied by a regulator that sources and sinks, 20 pF to `vdda` on each |
+| trops_gate | xschem | 0.4 ns stretch, injection and busy latches, 112-stage delay on a filtered supply with copies of a cell's slow and output stages, over-range latch set also while the stretched pulse is injected |
 | trops_flop | xschem | flip-flop set and reset by identical one-shots on the rising edges of its two inputs |
 | trops_line_a, trops_line_b | SPICE | eight cells each with a dummy cell at each end, line A with the reference |
 | trops_flops, trops_core | SPICE | eight flip-flops, the whole analog core with its decoupling |
-| trops_logic | SystemVerilog | conversion control, Gray-coded lap counter, Johnson decoder |
+| trops_logic | SystemVerilog | conversion control with its windows in nanoseconds (200 MHz bench clock), Gray-coded lap counter, Johnson decoder |
 
 ## 2 Results
 
