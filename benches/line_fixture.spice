@@ -7,7 +7,7 @@
 .include ../spice/trops_flops.spice
 .include ../spice/trops_decap.spice
 
-.param width=4n period=12n edge=100p
+.param width=4n period=12n edge=100p start=5n
 
 * package, one ground for every supply
 vvdda vdda_pin 0 {vdda}
@@ -20,9 +20,12 @@ rvss  vss vss_pkg 0.5
 lvss  vss_pkg 0 1n
 xdecap vdda vss trops_decap
 
-* pulse train through the input buffer
-vsource source 0 pulse(0 {vdd} 5n {edge} {edge} {width-edge} {period})
-xdriver source vss vss vdd vdd line_in sky130_fd_sc_hd__buf_2
+* pulse train through the input buffer and a driver cell
+* Cell 1 sees the edges of a cell, as it does behind the gate's copy of the
+* cell's output stage in the loop.
+vsource source 0 pulse(0 {vdd} {start} {edge} {edge} {width-edge} {period})
+xbuffer source vss vss vdd vdd drive_in sky130_fd_sc_hd__buf_2
+xdriver drive_in line_in drive_tap vrefh vrefl vdda vss trops_cell
 
 * lines, the flip-flops on the taps and one cell input as the gate's load
 xla line_in la_out d1 d2 d3 d4 d5 d6 d7 d8 vrefh vrefl vdda vss trops_line_a

@@ -10,65 +10,131 @@ TROPS lsb: shrink per cell of line A under a full-scale pulse train
 .csparam step_limit={step_limit}
 .include line_fixture.spice
 
-* Twenty 4 ns pulses at the fast loop period load the reference as a
-* full-scale conversion does. The width is taken at cell 1 and cell 8.
-
-.save v(vdda) v(xla.a1) v(la_out) v(xla.a2) v(xla.a3) v(xla.a4) v(xla.a5) v(xla.a6) v(xla.a7)
-.save v(xlb.b9) v(xlb.b10) v(xlb.b11) v(xlb.b12) v(xlb.b13) v(xlb.b14) v(xlb.b15) v(lb_out)
-.save v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16)
+.save v(vdda) v(line_in) v(xla.a1) v(la_out) v(lb_out)
 
 .control
 set num_threads=1
 
-* pulse train
-tran 10p 250n 0 $&step_limit
-meas tran half find v(vdda) at=4n
-let level = half/2
-meas tran first_in  trig v(xla.a1) val=level rise=1  targ v(xla.a1) val=level fall=1
-meas tran first_out trig v(la_out) val=level rise=1  targ v(la_out) val=level fall=1
-meas tran last_in   trig v(xla.a1) val=level rise=20 targ v(xla.a1) val=level fall=20
-meas tran last_out  trig v(la_out) val=level rise=20 targ v(la_out) val=level fall=20
-let first_ps  = (first_in - first_out)/7*1e12
-let last_ps   = (last_in - last_out)/7*1e12
-let lsb_ps    = last_ps
-let drift_pct = (last_ps - first_ps)/first_ps*100
+* Every measure starts negative, and a failed one keeps that value, so the run
+* quits with an error instead of printing it.
+
+* ------------------------------------------------------------------------------
+* One pulse: loop period and train length
+* ------------------------------------------------------------------------------
+* The loop period is 1.1 times the delay of the sixteen cells plus 1.3 ns for
+* the gate, close to the loop deck's 15.6 and 12.0 ns at tt and fast. The
+* train lasts as many laps as a stretched 9.5 ns pulse needs to die.
+
+alterparam period=100n
+reset
+tran 10p 26n 0 $&step_limit
+let level = -1
+let rise_in = -1
+let rise_out = -1
+let width_in = -1
+let width_mid = -1
+meas tran level find v(vdda) at=4n
+let level = level/2
+meas tran rise_in  when v(line_in)=level rise=1
+meas tran rise_out when v(lb_out)=level rise=1
+meas tran width_in  trig v(line_in) val=level rise=1 targ v(line_in) val=level fall=1
+meas tran width_mid trig v(la_out)  val=level rise=1 targ v(la_out)  val=level fall=1
+if level < 0 or rise_in < 0 or rise_out < 0 or width_in < 0 or width_mid < 0
+  echo "Error: a measure of the single pulse failed"
+  quit 1
+end
+let probe_ps = (width_in - width_mid)/8*1e12
+if probe_ps < 5
+  echo "Error: the single pulse shrinks $&probe_ps ps a cell"
+  quit 1
+end
+let cells_delay = rise_out - rise_in
+let period = 1.1*cells_delay + 1.3e-9
+let laps = min(ceil(9.9e-9/(16*probe_ps*1e-12)), 24)
+let period_ns = period*1e9
+echo "period_ns = $&period_ns"
+echo "laps = $&laps"
+
+* Vectors stay with the plot of their run, so the figures that later runs
+* need are kept as variables.
+set cells_delay = $&cells_delay
+set period = $&period
+set laps = $&laps
+set level = $&level
+
+* ------------------------------------------------------------------------------
+* Pulse train
+* ------------------------------------------------------------------------------
+* The run ends when the last pulse has left line B.
+
+alterparam period = $period
+reset
+let stop = 5e-9 + ($laps - 1)*$period + 4e-9 + $cells_delay + 1e-9
+tran 10p $&stop 0 $&step_limit
+let first_in  = -1
+let first_out = -1
+let last_in   = -1
+let last_mid  = -1
+let last_out  = -1
+meas tran first_in  trig v(line_in) val=$level rise=1 targ v(line_in) val=$level fall=1
+meas tran first_out trig v(la_out)  val=$level rise=1 targ v(la_out)  val=$level fall=1
+meas tran last_in   trig v(line_in) val=$level rise=$laps targ v(line_in) val=$level fall=$laps
+meas tran last_mid  trig v(la_out)  val=$level rise=$laps targ v(la_out)  val=$level fall=$laps
+meas tran last_out  trig v(lb_out)  val=$level rise=$laps targ v(lb_out)  val=$level fall=$laps
+if first_in < 0 or first_out < 0 or last_in < 0 or last_mid < 0 or last_out < 0
+  echo "Error: a measure of the pulse train failed"
+  quit 1
+end
+let first_ps  = (first_in - first_out)/8*1e12
+let lsb_ps    = (last_in - last_mid)/8*1e12
+let line_b_ps = (last_mid - last_out)/8*1e12
+let load_drift_pct = (lsb_ps - first_ps)/first_ps*100
 echo "lsb_ps = $&lsb_ps"
 echo "first_shrink_ps = $&first_ps"
-echo "last_shrink_ps = $&last_ps"
-echo "load_drift_pct = $&drift_pct"
+echo "load_drift_pct = $&load_drift_pct"
+echo "line_b_shrink_ps = $&line_b_ps"
 
-* one narrow pulse, followed until it dies
-alterparam width=0.45n
-alterparam period=200n
-reset
-tran 10p 14n 0 $&step_limit
-meas tran half find v(vdda) at=4n
-let level = half/2
-let narrowest = 1
-let dying = 0
-let fired = 0
-foreach node xla.a1 xla.a2 xla.a3 xla.a4 xla.a5 xla.a6 xla.a7 la_out xlb.b9 xlb.b10 xlb.b11 xlb.b12 xlb.b13 xlb.b14 xlb.b15 lb_out
-  let high = v($node) gt level
-  meas tran seen integ high from=0 to=14n
-  if seen gt 20p
-    let fired = fired + 1
-    let dying = seen
+* ------------------------------------------------------------------------------
+* Minimum width
+* ------------------------------------------------------------------------------
+* Single pulses, halving the interval of source widths between one that cell 1
+* drops and one that it passes. The figure is the narrowest pulse at cell 1's
+* input that cell 1 passed.
+
+alterparam period=100n
+set short = 0.2e-9
+set long = 1.4e-9
+set passed = -1
+set step = 0
+while $step < 7
+  if $step = 0
+    let width = $long
+  else
+    let width = ($short + $long)/2
   end
-end
-foreach tap d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16
-  let high = v($tap) gt level
-  meas tran seen integ high from=0 to=14n
-  if seen gt 20p
-    if seen lt narrowest
-      let narrowest = seen
+  alterparam width = $&width
+  set width = $&width
+  reset
+  tran 10p 11n 0 $&step_limit
+  let cell_in  = -1
+  let cell_out = -1
+  meas tran cell_in  trig v(line_in) val=$level rise=1 targ v(line_in) val=$level fall=1
+  meas tran cell_out trig v(xla.a1)  val=$level rise=1 targ v(xla.a1)  val=$level fall=1
+  if cell_out > 0 and cell_in > 0
+    set long = $width
+    set passed = $&cell_in
+  else
+    if $step = 0
+      echo "Error: cell 1 drops the widest pulse of the search"
+      quit 1
     end
+    set short = $width
   end
+  let next = $step + 1
+  set step = $&next
 end
-let min_width_ps = dying*1e12
-let narrowest_tap_ps = narrowest*1e12
-echo "cells_fired = $&fired"
+let min_width_ps = $passed*1e12
 echo "min_width_ps = $&min_width_ps"
-echo "narrowest_tap_ps = $&narrowest_tap_ps"
 .endc
 
 .end
