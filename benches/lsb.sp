@@ -99,7 +99,7 @@ echo "line_b_shrink_ps = $&line_b_ps"
 * ------------------------------------------------------------------------------
 * Single pulses, halving the interval of source widths between one that cell 1
 * drops and one that it passes. The figure is the narrowest pulse at cell 1's
-* input that cell 1 passed.
+* input that cell 1 passed. Peaks decide, so that no measure fails by design.
 
 alterparam period=100n
 set short = 0.2e-9
@@ -116,11 +116,23 @@ while $step < 7
   set width = $&width
   reset
   tran 10p 11n 0 $&step_limit
-  let cell_in  = -1
-  let cell_out = -1
-  meas tran cell_in  trig v(line_in) val=$level rise=1 targ v(line_in) val=$level fall=1
-  meas tran cell_out trig v(xla.a1)  val=$level rise=1 targ v(xla.a1)  val=$level fall=1
-  if cell_out > 0 and cell_in > 0
+  let peak_in  = -10
+  let peak_out = -10
+  let end_out  = -10
+  meas tran peak_in  max v(line_in) from=5n to=11n
+  meas tran peak_out max v(xla.a1)  from=5n to=11n
+  meas tran end_out  find v(xla.a1) at=11n
+  if peak_in < -5 or peak_out < -5 or end_out < -5
+    echo "Error: a measure of the width search failed"
+    quit 1
+  end
+  if peak_in > $level and peak_out > $level and end_out < $level
+    let cell_in = -1
+    meas tran cell_in trig v(line_in) val=$level rise=1 targ v(line_in) val=$level fall=1
+    if cell_in < 0
+      echo "Error: a measure of the width search failed"
+      quit 1
+    end
     set long = $width
     set passed = $&cell_in
   else
