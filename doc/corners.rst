@@ -2,13 +2,11 @@
 Delay cell and reference over corners
 =====================================
 
-The converter still runs the first-cut cell, gate and reference. The wide
-cell of commit 0e3d39d, the short gate and the process-tracking reference
-below were designed and run in their own benches, but they are not yet in
-the converter. A whole-converter frame with the wide cell and the 260-stage
-gate took up to 67 CPU minutes (9.5 ns at tt), and the wide cell with the
-short gate and the first-cut reference gives 20.5 ps at fast (section 4).
-This note records what they give.
+The converter runs the wide cell of commit 0e3d39d, the regulated
+reference of section 3 and the first-cut gate. The short gate of section 4
+was designed and run in its own benches, but it is not yet in the converter.
+A whole-converter frame with the wide cell and the 260-stage gate took up to
+67 CPU minutes (9.5 ns at tt). This note records what the blocks give.
 
 1 Delay cell
 ============
@@ -77,48 +75,88 @@ mobility and low thresholds all speed up the edges. With ``vrefl`` raised to
 3 Reference
 ===========
 
-``vrefh`` is the source of an lvt NMOS follower whose gate sits a PTAT drop
-below ``vdda``. The follower's VGS moves with the NMOS corner, so ``vrefh``
-rises where the NMOS devices are fast. ``vrefl`` is the drain of a
-diode-connected lvt PMOS hung from ``vdda``, so ``vrefl`` rises where the
-PMOS devices are fast and the low threshold follows the PMOS corner. The PTAT
-drop offsets the negative tempco of the PMOS diode. Both outputs are
-decoupled to ``vdda`` by 20 pF of MIM capacitance and carry 20 to 30 uA of
-bias, because every cell draws about 0.1 pC from ``vrefh`` in each pass of a
-pulse, and a reference with 3.3 pF and a weak follower lost 13 ps of shrink
-at fast to the droop.
+The reference in xschem/trops_bias.sch makes two targets and copies each to
+its output through a regulator. The high target ``th`` is the source of an
+lvt NMOS follower (W 60 L 4, about 21 uA) whose gate sits a PTAT drop below
+``vdda``, so it rises where the NMOS devices are fast. The drop is 1.7 core
+currents through RA (L 72.6), and the core current of about 3 uA is a PTAT
+delta VGS across RP (L 24.7). The low target ``tl`` is the drain of a
+diode-connected lvt PMOS (W 30 L 1, 9 uA) hung from ``vdda``, so it rises
+where the PMOS devices are fast. The start-up branch of the first cut pulls
+the core's PMOS gate down until the core runs.
 
-The reference was sized by a search over its resistor lengths, follower and
-diode sizes and bias currents (hand runs of ten cells driven by an eleventh
-on ideal supplies), and then run in the lsb bench. The table below gives two
-attempts, both with a core current of about 3 uA (RP L 24.7), RA L 72.6, an
-lvt follower of W 60 L 4 biased at about 21 uA and an lvt PMOS diode of
-W 30 L 1. They differ only in the diode's bias. Both were run through
-``signoff sim signoff/trops.toml lsb --corner CORNER`` on a working tree that
-held the cell of 0e3d39d, this reference in xschem/trops_bias.sch and an lsb
-deck changed to drive cell 1 from a driver cell and to print the mean shrink
-of cells 1 to 8 on the last of twenty 4 ns pulses, with a 10 ps step limit.
-Neither that reference nor that deck is committed, and the figures were not
-checked with the step limit halved.
+The regulators are five-transistor amplifiers with a 36 uA tail. The
+``vrefh`` regulator drives an lvt NMOS pass device (W 200 L 0.5) that
+sources the cells' charge, with a 60 uA standing sink. The ``vrefl``
+regulator drives an NMOS sink (W 20 L 0.5) against a 9 uA standing
+pull-up, because the cells return charge into ``vrefl``. Both outputs are
+decoupled to ``vdda`` by eleven 30 um squares of MIM, about 20 pF each.
 
-==========  ===========================  ===========================
-Corner      Diode bias 9 uA (ps, drift)  Diode bias 30 uA (ps, drift)
-==========  ===========================  ===========================
-tt          48.6 (+0.1%)                 39.7 (-4.5%)
-slow        59.7 (+8.6%)                 46.6 (-11.3%)
-fast        30.5 (-4.1%)                 24.8 (-5.9%)
-skew_fast   44.2 (+13.1%)                34.2 (-7.3%)
-skew_slow   54.4 (-1.6%)                 46.7 (-4.1%)
-==========  ===========================  ===========================
+With ideal references the cells of the lsb bench draw 0.2 mA on average
+from ``vrefh`` and return 47 uA into ``vrefl`` during a train at the tt loop
+period, with peaks of 1.7 mA (hand run, 20 ps step limit). The first attempt
+had no regulators: ``vrefh`` was the follower's source and ``vrefl`` the
+diode's drain, each with the same 20 pF. Its follower can only source and
+its diode can only pull up, so by the last pulse of a train ``vrefh`` had
+fallen 0.2 V and ``vrefl`` had risen 0.17 V against ``vdda`` at tt, and the
+shrink fell 12%. The second attempt holds both outputs within about 4 mV of
+their targets at tt and 11 mV at slow once the train has run three laps,
+and it lifts the loaded LSB at fast from 29.9 to 32.8 ps.
 
-The first attempt holds all five corners inside 28 to 60 ps, but with 0.3 ps
-to spare at slow, and the second loses fast. The ratio of the largest to the
-smallest shrink stays near 1.9, against the 1.6 that the 32 to 52 ps budget
-allows, for the reason given in section 2. Both attempts miss the 0.5% load
-drift of the budget by a wide margin, so the reference's outputs still move
-under the cells' charge within a train. In the hand runs the first attempt
-held the LSB within -6.4% and +4.7% of its 27 C value from -20 to 100 C and
-changed it by 0.054 %/mV of supply.
+The table below gives both attempts in the lsb bench (``signoff sim
+signoff/trops.toml lsb --corner CORNER``, 5 ps step limit, cell of commit
+0e3d39d). The bench drives cell 1 from a driver cell and runs as many laps
+of 4 ns pulses as a stretched 9.5 ns pulse needs, at a loop period of 1.1
+times the sixteen cells' delay plus 1.3 ns. The LSB is the mean shrink of
+cells 1 to 8 on the last pulse, and the drift compares it with the first
+pulse. The figures have not been checked with the step limit halved.
+
+==========  ===========  ===========  ===========  ===========
+Corner      First LSB    First drift  Second LSB   Second drift
+            (ps)         (%)          (ps)         (%)
+==========  ===========  ===========  ===========  ===========
+tt          46.86        -12.07       47.73        +5.36
+slow        53.12        -6.74        52.54        +6.41
+fast        29.92        -14.39       32.82        +7.47
+skew_fast   44.42        +8.16        41.21        +10.46
+skew_slow   51.95        -12.85       54.74        +3.73
+==========  ===========  ===========  ===========  ===========
+
+Both attempts hold every corner inside 28 to 60 ps. The second is kept,
+because it narrows the ratio of the largest to the smallest corner from 1.78
+to 1.67 and leaves fast 4.8 ps above the limit instead of 1.9 ps. It still
+misses the 32 to 52 ps budget at slow and skew_slow and the 0.5% load drift
+at every corner. The drift of the second attempt comes from the first lap.
+The regulators take about three laps to settle and ring on the way, so the
+first pulse passes while ``vrefh`` is still 10 to 50 mV below its settled
+value (hand run at tt), and every later pulse sees the settled value. A
+faster, well-damped regulator loop or more charge on ``vrefh`` is needed.
+
+The table below gives the other figures of the second attempt from the same
+runs. The minimum width is the narrowest pulse at cell 1's input that cell 1
+passed, found by halving the source width seven times.
+
+==========  ===========  ====  ===========  ============  ============  ===
+Corner      Period (ns)  Laps  First pulse  Line B (ps)   Min width     CPU
+                               (ps)                       (ps)          (min)
+==========  ===========  ====  ===========  ============  ============  ===
+tt          15.51        14    45.31        47.82         321           5.2
+slow        18.32        13    49.38        53.56         382           5.2
+fast        12.35        21    30.53        33.29         242           7.9
+skew_fast   14.00        17    37.31        41.25         275           5.4
+skew_slow   16.08        12    52.77        54.93         345           6.0
+==========  ===========  ====  ===========  ============  ============  ===
+
+The second attempt starts within 0.19 us of the end of a 10 us supply ramp
+at every corner (``signoff sim signoff/trops.toml ref_startup --corner
+CORNER``: 0.07, 0.17, 0, 0 and 0.19 us at tt, slow, fast, skew_fast and
+skew_slow). At tt its LSB moves from -5.2% at -20 C to +1.6% at 100 C
+against 27 C (lsb_temp, 45.25, 46.60, 47.73, 48.35 and 48.52 ps at -20, 0,
+27, 60 and 100 C), inside the 6% row and outside the 3% stretch. The LSB
+rises with temperature, so ``vrefh`` must fall faster with temperature than
+its present -0.6 mV/K, which a larger share of PTAT drop gives. The supply
+sensitivity is 0.051 %/mV at tt (lsb_supply, 50.17, 47.73 and 46.24 ps at
+1.7, 1.8 and 1.9 V).
 
 4 Input gate for the wide cell
 ==============================
@@ -166,8 +204,8 @@ and the change reached +4.23 ps. A stiffer or softer filter (10 ohm, or
 or none moved every width by about -25 or -7 ps. The step record and the
 mismatch run of this gate have not been made.
 
-With the first-cut reference the wide cell gives the LSB below (lsb deck
-with its 5 ps limit, same branch). The fast corner falls to 20.5 ps, so the
+With the first-cut reference the wide cell gives the LSB below (the former
+lsb deck, cells 2 to 8 behind a buffer, with its 5 ps limit, same branch). The fast corner falls to 20.5 ps, so the
 wide cell cannot go into the converter before the process-tracking
 reference of section 3.
 
@@ -182,8 +220,9 @@ skew_slow   46.55     -0.53
 ==========  ========  ==============
 
 In the same deck's narrow-pulse part a 0.45 ns pulse fired no cell at tt,
-slow and skew_slow, so the minimum width of the wide cell lies above it
-there, and its stretch must be checked again before the wide cell goes in.
+slow and skew_slow. The lsb deck now searches the minimum width instead,
+and finds 242 to 382 ps at cell 1's input over the five corners (section 3),
+so the stretch must be set again for the wide cell.
 
 5 Whole-converter cost
 ======================
