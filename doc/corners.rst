@@ -155,8 +155,13 @@ against 27 C (lsb_temp, 45.25, 46.60, 47.73, 48.35 and 48.52 ps at -20, 0,
 27, 60 and 100 C), inside the 6% row and outside the 3% stretch. The LSB
 rises with temperature, so ``vrefh`` must fall faster with temperature than
 its present -0.6 mV/K, which a larger share of PTAT drop gives. The supply
-sensitivity is 0.051 %/mV at tt (lsb_supply, 50.17, 47.73 and 46.24 ps at
-1.7, 1.8 and 1.9 V).
+sensitivity is 0.051 %/mV at tt and 0.115 %/mV at slow (lsb_supply, 50.17,
+47.73 and 46.24 ps at tt and 52.54, 47.14 and 43.14 ps at slow, at 1.7, 1.8
+and 1.9 V), so slow misses the 0.1 %/mV budget and meets the 0.2 %/mV row. Fast reads
+0.132 %/mV (42.05, 37.16 and 32.82 ps) and skew_fast 0.169 %/mV (53.85,
+46.07 and 41.21 ps), and skew_slow has not been run. The shrink falls with
+the supply although both targets follow ``vdda``, so the regulated reference
+cancels less of the cells' own supply slope than the first cut did.
 
 4 Input gate for the wide cell
 ==============================

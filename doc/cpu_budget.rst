@@ -77,18 +77,19 @@ supply_noise                       all five        25 frames of 4 ns            
 convert (function_corners, power)  tt, slow, fast  3 decks of three 1 us frames     50 ps  42
 mismatch (three own rows)          tt              10 samples of one lap            5 ps   16
 lsb                                all five        5 runs                           5 ps   30
-lsb_supply                         all five        5 runs of three supplies         5 ps   65
+lsb_supply                         all five        5 runs of three supplies         5 ps   68
 loop                               tt, slow, fast  3 runs                           5 ps   23
 lsb_temp                           tt              1 run over temperature           5 ps   20
 ref_startup, flop_reset, fault     all five        11 short runs                    --     2
-sum                                                                                        455
+sum                                                                                        458
 =================================  ==============  ===============================  =====  =========
 
 The estimates take about 5.8 CPU minutes for the mean transfer frame, from
 its simulated time, and 5.6 for a 4 ns frame at 5 ps (section 1), 13.7 CPU minutes for the convert deck at 50 ps (its run
 at tt), and the block decks' runs at tt of ``signoff sim`` beside other
 simulations (loop 7.7 CPU minutes). The lsb decks took 5.2 to 7.9 CPU
-minutes a corner for lsb, 11.6 and 11.9 for lsb_supply at tt and slow, and
+minutes a corner for lsb, 11.6 to 16.5 for lsb_supply at tt, slow, fast and
+skew_fast, and
 19.8 for lsb_temp, two runs at a time on a shared machine, with the trains
 of doc/corners.rst section 3. Each command bench prints the CPU minutes of its own ngspice runs
 in its log (the line ``# cpu``). The clean-clone CI of commit 03b7cdc shared
