@@ -157,11 +157,12 @@ rises with temperature, so ``vrefh`` must fall faster with temperature than
 its present -0.6 mV/K, which a larger share of PTAT drop gives. The supply
 sensitivity is 0.051 %/mV at tt and 0.115 %/mV at slow (lsb_supply, 50.17,
 47.73 and 46.24 ps at tt and 52.54, 47.14 and 43.14 ps at slow, at 1.7, 1.8
-and 1.9 V), so slow misses the 0.1 %/mV budget and meets the 0.2 %/mV row. Fast reads
-0.132 %/mV (42.05, 37.16 and 32.82 ps) and skew_fast 0.169 %/mV (53.85,
-46.07 and 41.21 ps), and skew_slow has not been run. The shrink falls with
-the supply although both targets follow ``vdda``, so the regulated reference
-cancels less of the cells' own supply slope than the first cut did.
+and 1.9 V), so slow misses the 0.1 %/mV budget and meets the 0.2 %/mV row.
+Fast reads 0.132 %/mV (42.05, 37.16 and 32.82 ps) and skew_fast 0.169 %/mV
+(53.85, 46.07 and 41.21 ps), and skew_slow has not been run. The shrink
+falls with the supply although both targets follow ``vdda``, so the
+regulated reference cancels less of the cells' own supply slope than the
+first cut did.
 
 4 Input gate for the wide cell
 ==============================
@@ -250,7 +251,43 @@ The feed resistor sets how the chain's own supply droop and the bounce of
 three feeds (hand runs of the loop fixture at four fixed widths near the
 deck's, 5 ps step limit).
 
-========  =================  =================  ===========  ====
+========  =================  =================  ===========  ===========
+Feed      Near minimum (ps)  Minimum + 4 LSB    4.3 ns (ps)  9.9 ns (ps)
+========  =================  =================  ===========  ===========
+1 ohm     -4.81              -3.66              --           +2.65
+4.5 ohm   -2.56              -0.68              -0.06        +2.62
+9 ohm     +0.67              +3.90              --           -0.19
+========  =================  =================  ===========  ===========
+
+A larger feed moves the narrow pulses up by about 1 ps per ohm at tt and at
+fast, while the 9.9 ns change at fast, where the next leading edge reaches the
+gate as the trailing edge leaves it, falls only above about 5 ohm. The 6 ohm
+feed was run through the loop deck at three corners (``signoff sim
+signoff/trops.toml loop --corner CORNER``, 5 ps step limit), with the results
+below.
+
+======  ===============  ==================================  =========
+Corner  Loop delay (ns)  Width change (ps)                   Worst (ps)
+======  ===============  ==================================  =========
+tt      15.64            +0.53 / +3.41 / +0.59 / +0.40       +3.41
+slow    19.00            +2.05 / +3.70 / -2.07 / -0.93       +3.70
+fast    12.04            -0.48 / +0.98 / +0.09 / +1.92       +1.92
+======  ===============  ==================================  =========
+
+The widths are the minimum width, the minimum plus 4 LSB, 4 ns and 9.9 ns as
+before. The 6 ohm feed meets the 2 ps budget at fast but not at tt and slow,
+where the narrow pulses widen. With a 3 ohm feed the same deck gave -2.28 /
++0.34 / +1.11 / +0.75 ps at tt and -3.63 / -1.98 / +0.09 / +2.83 ps at fast.
+No single feed was found that holds all three corners.
+
+Over ten mismatch samples at tt the 6 ohm gate's width change has 1.85 ps
+sigma (row gate_mismatch, ``signoff sim signoff/trops.toml mismatch --corner
+tt --samples 10``, 5 ps step limit). None of the figures of this section has
+been checked with the step limit halved.
+The minimum widths of the wide cell in the same runs are 326 ps at tt, 409 ps
+at slow and 294 ps at fast, so the 0.4 ns stretch puts 0.5 ns well above them,
+and 9.9 ns lies 2.1 ns under the fast loop.
+
 5 Whole-converter cost
 ======================
 
