@@ -5,7 +5,8 @@ TROPS convert: full-scale and shortest pulses at 1 MS/s
 * ------------------------------------------------------------------------------
 
 .param vdd=1.8 vdda=1.8
-.param step_limit=50p
+* 25 ps: at 50 ps the Icarus shim reported time reversals at the 200 MHz clock.
+.param step_limit=25p
 .csparam step_limit={step_limit}
 .include converter_fixture.spice
 .model trops_logic_cosim d_cosim simulation="ivlng"
@@ -29,9 +30,10 @@ vpulse pulse_source 0 pwl(0 0 20n 0 20.1n {vdd} 29.5n {vdd} 29.6n 0
 .control
 set num_threads=1
 option klu
-* Under KLU the transient operating point of the regulated reference fails
-* without a shunt. 1 Tohm on every node leaks 2 pA at most.
+* Under KLU the operating point of the regulated reference fails without a
+* larger gmin and a shunt. 1 Tohm on every node leaks 2 pA at most.
 option rshunt=1e12
+option gmin=1e-10
 * The run ends when the third frame's done has fallen with valid high, since
 * nothing follows it. The third frame's start clears valid at 2.0075 us.
 stop when time > 2.01u when v(valid_a) > 0.5 when v(done_a) < 0.1

@@ -16,9 +16,10 @@ TROPS loop: loop delay and width change of the input gate
 .control
 set num_threads=1
 option klu
-* Under KLU the transient operating point of the regulated reference fails
-* without a shunt. 1 Tohm on every node leaks 2 pA at most.
+* Under KLU the operating point of the regulated reference fails without a
+* larger gmin and a shunt. 1 Tohm on every node leaks 2 pA at most.
 option rshunt=1e12
+option gmin=1e-10
 
 * ------------------------------------------------------------------------------
 * Over range

@@ -16,9 +16,10 @@ TROPS mismatch: cell shrinks of line A and gate change of one sample
 .control
 set num_threads=1
 option klu
-* Under KLU the transient operating point of the regulated reference fails
-* without a shunt. 1 Tohm on every node leaks 2 pA at most.
+* Under KLU the operating point of the regulated reference fails without a
+* larger gmin and a shunt. 1 Tohm on every node leaks 2 pA at most.
 option rshunt=1e12
+option gmin=1e-10
 
 * ------------------------------------------------------------------------------
 * One 4.3 ns pulse, once round the loop

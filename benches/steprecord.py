@@ -25,7 +25,7 @@ BENCHES = {
     "ref_startup": ("20n", ("startup_us",)),
     "vrefh_sweep": ("5p",  ("shrink_ps_at_1200",)),
     "laptrace":    ("5p",  ("code", "shrink_mean_ps", "gate_change_min_ps", "gate_change_max_ps")),
-    "convert":     ("50p", ("range_errors", "power_mw", "code_full_scale")),
+    "convert":     ("25p", ("range_errors", "power_mw", "code_full_scale")),
     "supply_noise": ("5p",  ("code_shift_lsb", "code_quiet")),
     "transfer":    ("5p",  ("inl_lsb",)),
     "mismatch":    ("5p",  ("cell_shrink_sigma_ps", "lsb_ps", "gate_change_ps")),

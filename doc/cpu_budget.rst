@@ -106,19 +106,19 @@ Bench (rows)                       Corners         Runs                         
 =================================  ==============  ===============================  =====  =========
 transfer (function_tt)             tt              20 frames                        5 ps   117
 supply_noise                       all five        25 frames of 4 ns                5 ps   140
-convert (function_corners, power)  tt, slow, fast  3 decks of three 1 us frames     50 ps  42
+convert (function_corners, power)  tt, slow, fast  3 decks of three 1 us frames     25 ps  84
 mismatch (three own rows)          tt              10 samples of one lap            5 ps   16
 lsb                                all five        5 runs                           5 ps   30
 lsb_supply                         all five        5 runs of three supplies         5 ps   68
 loop                               tt, slow, fast  3 runs                           5 ps   23
 lsb_temp                           tt              1 run over temperature           5 ps   20
 ref_startup, flop_reset, fault     all five        11 short runs                    --     2
-sum                                                                                        458
+sum                                                                                        500
 =================================  ==============  ===============================  =====  =========
 
 The estimates take about 5.8 CPU minutes for the mean transfer frame, from
 its simulated time, and 5.6 for a 4 ns frame at 5 ps (section 1), 13.7 CPU minutes for the convert deck at 50 ps (its run
-at tt), and the block decks' runs at tt of ``signoff sim`` beside other
+at tt), doubled for the 25 ps that the Icarus shim needs at the 200 MHz clock (design failure 18), and the block decks' runs at tt of ``signoff sim`` beside other
 simulations (loop 7.7 CPU minutes). The lsb decks took 5.2 to 7.9 CPU
 minutes a corner for lsb, 11.6 to 16.5 for lsb_supply at tt, slow, fast and
 skew_fast, and

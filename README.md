@@ -33,25 +33,20 @@ The blocks are listed in the table below.
 
 ## 2 Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout yet), from one `.ci/run` on a clean clone of commit 03b7cdc on 8 cores, which shared the machine with `make recorded` for its first 50 minutes. In that run the transfer bench hit its 90-minute time-out with 17 of its 20 frames ended, so the run failed. The next commit gives the whole-converter benches longer time-outs, and was not run through the whole CI. The transfer figure below takes the 17 frames of that run and the 3 missing 9.5 ns frames run by hand from the same decks (mean codes 13, 61, 109, 157.25 and 205.5, 46.8 ps a code). At skew_fast the last aggressor phase had not ended when this table was written. The block decks and the transfer and supply-noise frames ran at a 5 ps step limit and the convert deck at 50 ps, as doc/step_record.rst records. Missed figures are marked and stand in `signoff/pending`.
+The converter holds the wide delay cell, the short input gate and the regulated process-tracking reference, and the logic runs from a 200 MHz bench clock. No whole `.ci/run` of this converter has ended yet. The figures below come from single-bench runs of `signoff sim signoff/trops.toml BENCH --corner CORNER` on the schematic (transistors with junction areas and estimated wire loads, no layout yet) with a 5 ps step limit, and each names the reference it was run with. Missed figures are marked and stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | skew_fast | skew_slow |
 |---|---|---|---|---|---|---|
-| LSB under conversion load (ps) | 28 to 60 | 47.8 | 75.4 (missed) | 29.3 | 21.3 (missed) | 95.6 (missed) |
-| LSB deviation over -20 to 100 C (%) | at most 6 | 6.13 (missed) | – | – | – | – |
-| LSB supply sensitivity, 1.7 to 1.9 V (%/mV) | at most 0.2 | 0.083 | 0.095 | 0.095 | 0.030 | 0.138 |
-| End-point INL of mean codes, whole converter (LSB) | at most 1 | 0.25 | – | – | – | – |
-| Failed 0.5 and 9.5 ns conversions at 1 MS/s | 0 | 0 | 0 | 0 | – | – |
-| Loop delay (ns) | at least 11 | 15.96 | 21.13 | 12.04 | – | – |
-| Code shift of 4 ns under aggressors (LSB) | at most 2 | 1 | 0 | 0 | 1 (three of four phases) | 1 |
-| Reference start-up after the ramp (us) | at most 2 | 0.82 | 1.29 | 0.50 | 0.48 | 1.20 |
-| Power at 1 MS/s, full scale (mW) | at most 1 | 0.346 | – | – | – | – |
-| Wrong flip-flop states, set edge under reset (own row) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Spread of cells 2 to 8 in a mismatch sample, ten samples (ps sigma, own row) | at most 3.5 | 10.8 to 26.4 (missed) | – | – | – | – |
-| LSB of each mismatch sample, ten samples (ps, own row) | 28 to 60 | 40.7 to 61.8 (missed in one) | – | – | – | – |
-| Gate width change with mismatch, sigma of ten samples (ps, own row) | at most 3 | 35.2 (missed) | – | – | – | – |
+| LSB under conversion load (ps) | 28 to 60 | 47.73 | 52.54 | 32.82 | 41.21 | 54.74 |
+| LSB deviation over -20 to 100 C (%) | at most 6 | 5.21 (stretch 3% missed) | – | – | – | – |
+| LSB supply sensitivity, 1.7 to 1.9 V (%/mV) | at most 0.2 | 0.051 | 0.115 | 0.132 | 0.169 | not run |
+| Reference start-up after the ramp (us) | at most 2 | 0.07 | 0.17 | 0 | 0 | 0.19 |
+| Loop delay (ns), first-cut reference | at least 11 | 15.64 | 19.00 | 12.04 | – | – |
+| Gate width change with mismatch, sigma of ten samples (ps, own row), first-cut reference | at most 3 | 1.85 | – | – | – | – |
+| LSB of each mismatch sample (ps, own row), first-cut reference | 28 to 60 | 32.1 to 38.7 | – | – | – | – |
+| Spread of cells 2 to 8 in a mismatch sample (ps sigma, own row), first-cut reference | at most 3.5 | 2.9 to 5.66 (missed) | – | – | – | – |
 
-A dash marks a corner at which the row does not run. The own rows of quarter-LSB steps across codes 23 to 25 and 31 to 33 and of over-range pulses left CI for `make recorded`, and are met at tt (0 bad steps, 0 misses) with a 5 ps limit. Their other corners are not run yet. DNL, INL with mismatch, model agreement, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`.
+The LSB rows, start-up and supply sensitivity were run with the regulated reference that is in the converter, and the same LSB figures were read again by the lsb bench of an unfinished clean-clone CI of commit 494a895. The loop and mismatch rows were run with the short gate and the wide cell behind the first-cut reference. The end-point INL at tt, the failed conversions at 1 MS/s, the supply-noise shift, the power and the reset-edge row have no figure on the new converter yet, so the first green `.ci/run` gives them. The own rows of quarter-LSB steps and over-range pulses are run by `make recorded` outside CI and have not been run on the new converter. DNL, INL with mismatch, model agreement, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`.
 
 ## 3 Use
 
