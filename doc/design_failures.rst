@@ -288,3 +288,17 @@ at 5 ps printed no such error in any of their six runs at 200 MHz.
 Fix: the convert deck runs at 25 ps, against which its figures were already
 recorded. At tt the 25 ps run has printed no time reversal. It has not been
 run at slow and fast yet.
+
+19 Power over the row with the regulated reference
+==================================================
+
+The convert deck at 25 ps read 1.013 mW at tt over its two full-scale
+frames at 1 MS/s, against the 1 mW row, with codes 204 and 12 and no range
+error. The reference alone draws 182 uA from ``vdda`` (hand run of
+trops_bias at tt), most of it in the two regulator tails of 36 uA each, the
+60 uA standing sink of the ``vrefh`` pass device and the 21 uA follower.
+
+Fix: the regulator tails are 24 uA (W 80 instead of 120). The reference then
+draws 160 uA, and its outputs move by less than 1 mV (0.7426 and 1.2582 V
+against 0.7418 and 1.2576 V), so the power should fall to about 0.97 mW.
+The convert deck has not been run again with the smaller tails.
