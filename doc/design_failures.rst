@@ -301,4 +301,7 @@ trops_bias at tt), most of it in the two regulator tails of 36 uA each, the
 Fix: the regulator tails are 24 uA (W 80 instead of 120). The reference then
 draws 160 uA, and its outputs move by less than 1 mV (0.7426 and 1.2582 V
 against 0.7418 and 1.2576 V), so the power should fall to about 0.97 mW.
-The convert deck has not been run again with the smaller tails.
+With the smaller tails the lsb deck reads 47.80 and 32.86 ps at tt and fast
+against 47.73 and 32.82 ps, with drifts of +6.0 and +7.8% against +5.4 and
++7.5%, and the lsb_temp deck 45.29 ps at -20 C against 45.25 ps (``signoff
+sim``, 5 ps). The convert deck has not been run again with them.

@@ -26,7 +26,7 @@ T {lvt pair: keeps the tail clear of vss at slow} 2160 -310 0 0 0.2 0.2 {}
 T {matched to MAH1} 2160 -190 0 0 0.2 0.2 {}
 T {lvt: oh must reach vrefh + VGS of MPH} 2160 -70 0 0 0.2 0.2 {}
 T {matched to MAH3} 2160 50 0 0 0.2 0.2 {}
-T {W 120: tail of about 36 uA} 2160 170 0 0 0.2 0.2 {}
+T {W 80: tail of about 24 uA, inside the power row at 1 MS/s} 2160 170 0 0 0.2 0.2 {}
 T {lvt W 200 L 0.5: sources the cells, about 0.2 mA} 2160 290 0 0 0.2 0.2 {}
 T {W 200: 60 uA, keeps MPH on without load} 2160 410 0 0 0.2 0.2 {}
 T {damps the loop} 2160 530 0 0 0.2 0.2 {}
@@ -34,7 +34,7 @@ T {NMOS pair, inputs near vdda - 0.55 V} 2860 -310 0 0 0.2 0.2 {}
 T {matched to MAL1} 2860 -190 0 0 0.2 0.2 {}
 T {lvt mirror, matched to MAL4} 2860 -70 0 0 0.2 0.2 {}
 T {matched to MAL3} 2860 50 0 0 0.2 0.2 {}
-T {W 120: tail of about 36 uA} 2860 170 0 0 0.2 0.2 {}
+T {W 80: tail of about 24 uA, inside the power row at 1 MS/s} 2860 170 0 0 0.2 0.2 {}
 T {lvt W 100 L 0.5: sinks the charge of the cells} 2860 290 0 0 0.2 0.2 {}
 T {W 60: 9 uA, keeps MPL on without load} 2860 410 0 0 0.2 0.2 {}
 T {damps the loop} 2860 530 0 0 0.2 0.2 {}
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 2120 90 0 1 {name=l77 lab=oh}
 C {devices/lab_pin.sym} 2080 60 0 0 {name=l78 lab=ah1}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l79 lab=vdda}
 C {devices/lab_pin.sym} 2120 60 0 1 {name=l80 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 180 0 0 {name=MAH5 L=1 W=120 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 180 0 0 {name=MAH5 L=1 W=80 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 150 0 1 {name=l81 lab=ah}
 C {devices/lab_pin.sym} 2080 180 0 0 {name=l82 lab=ng}
 C {devices/lab_pin.sym} 2120 210 0 1 {name=l83 lab=vss}
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 2820 90 0 1 {name=l107 lab=ol}
 C {devices/lab_pin.sym} 2780 60 0 0 {name=l108 lab=al1}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l109 lab=vdda}
 C {devices/lab_pin.sym} 2820 60 0 1 {name=l110 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 180 0 0 {name=MAL5 L=1 W=120 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 180 0 0 {name=MAL5 L=1 W=80 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 150 0 1 {name=l111 lab=al}
 C {devices/lab_pin.sym} 2780 180 0 0 {name=l112 lab=ng}
 C {devices/lab_pin.sym} 2820 210 0 1 {name=l113 lab=vss}
