@@ -303,11 +303,11 @@ not fit the CPU budget (doc/cpu_budget.rst).
 Row                Case                                             Corners      Result
 =================  ===============================================  ===========  ==========================
 reset_edge         C1, set edge while the reset tap is high         all five     0 wrong states
-cell_spread        R7, spread of cells 2 to 8 in one sample         tt, 10       10.8 to 26.4 ps sigma,
+cell_spread        R7, spread of cells 2 to 8 in one sample         tt, 10       3.22 to 5.72 ps sigma,
                                                                     samples      missed (limit 3.5)
-mismatch_lsb       R7, LSB of each sample                           tt, 10       40.7 to 61.8 ps, missed
-                                                                    samples      in one sample
-gate_mismatch      R7 and R16, sigma of the gate's width change     tt, 10       35.2 ps, missed (limit 3)
+mismatch_lsb       R7, LSB of each sample                           tt, 10       44.1 to 52.8 ps
+                                                                    samples
+gate_mismatch      R7 and R16, sigma of the gate's width change     tt, 10       1.96 ps
                                                                     samples
 boundary_steps     R1 and R6, quarter-LSB steps across fine codes   all five     0 bad steps at tt, other
                    7 to 9 (codes 23 to 25) and the wrap to code 32               corners not run
@@ -316,7 +316,9 @@ overrange_flagged  R9, 13 ns, 35 ns and held pulses                 all five    
 =================  ===============================================  ===========  ==========================
 
 The mismatch figures come from ``signoff sim signoff/trops.toml mismatch
---corner tt --samples 10`` (seeds 1 to 10). The boundary and overrange
+--corner tt --samples 10`` (seeds 1 to 10) on the new blocks, before the
+regulator tails were cut. The boundary and overrange rows below were run on
+the first cut and not yet on the new converter. The boundary and overrange
 figures come from ``make recorded CORNERS=tt`` with a 5 ps limit, which took
 192.3 and 35.5 CPU minutes for the two benches beside a CI run. The
 quarter-LSB steps read codes 23 to 25 over 0.969 to 1.088 ns and 31 to 34

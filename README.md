@@ -44,11 +44,11 @@ The converter holds the wide delay cell, the short input gate and the regulated 
 | Loop delay (ns), first-cut reference | at least 11 | 15.64 | 19.00 | 12.04 | – | – |
 | Failed 0.5 and 9.5 ns conversions at 1 MS/s (convert, 25 ps) | 0 | 0 | not run | not run | – | – |
 | Power at 1 MS/s, full scale (mW), regulator tails of 36 uA | at most 1 | 1.013 (missed) | – | – | – | – |
-| Gate width change with mismatch, sigma of ten samples (ps, own row), first-cut reference | at most 3 | 1.85 | – | – | – | – |
-| LSB of each mismatch sample (ps, own row), first-cut reference | 28 to 60 | 32.1 to 38.7 | – | – | – | – |
-| Spread of cells 2 to 8 in a mismatch sample (ps sigma, own row), first-cut reference | at most 3.5 | 2.9 to 5.66 (missed) | – | – | – | – |
+| Gate width change with mismatch, sigma of ten samples (ps, own row) | at most 3 | 1.96 | – | – | – | – |
+| LSB of each mismatch sample (ps, own row) | 28 to 60 | 44.1 to 52.8 | – | – | – | – |
+| Spread of cells 2 to 8 in a mismatch sample (ps sigma, own row) | at most 3.5 | 3.22 to 5.72 (missed in eight samples) | – | – | – | – |
 
-The LSB rows, start-up and supply sensitivity were run with the regulated reference that is in the converter, and the same LSB figures were read again by the lsb bench of an unfinished clean-clone CI of commit 494a895. The loop and mismatch rows were run with the short gate and the wide cell behind the first-cut reference. The regulator tails were then cut to 24 uA (design failure 19), which moves the LSB by under 0.1 ps at tt and fast, lowers the reference's current from 182 to 160 uA and should bring the power to about 0.97 mW. The convert deck has not been run again with them. An unfinished clean-clone CI of commit 494a895 read mean codes of 12.25, 60, 107.75 and 155.25 for 0.5, 2.75, 5 and 7.25 ns at tt, 47.6 ps a code. The end-point INL at tt, the supply-noise shift and the reset-edge row have no figure on the new converter yet, so the first green `.ci/run` gives them. The own rows of quarter-LSB steps and over-range pulses are run by `make recorded` outside CI and have not been run on the new converter. DNL, INL with mismatch, model agreement, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`.
+The LSB rows, start-up and supply sensitivity were run with the regulated reference that is in the converter, and the same LSB figures were read again by the lsb bench of an unfinished clean-clone CI of commit 494a895. The loop row was run with the short gate and the wide cell behind the first-cut reference, and the mismatch rows with the regulated reference before its tails were cut (seeds 1 to 10). The regulator tails were then cut to 24 uA (design failure 19), which moves the LSB by under 0.1 ps at tt and fast, lowers the reference's current from 182 to 160 uA and should bring the power to about 0.97 mW. The convert deck has not been run again with them. An unfinished clean-clone CI of commit 494a895 read mean codes of 12.25, 60, 107.75 and 155.25 for 0.5, 2.75, 5 and 7.25 ns at tt, 47.6 ps a code. The end-point INL at tt, the supply-noise shift and the reset-edge row have no figure on the new converter yet, so the first green `.ci/run` gives them. The own rows of quarter-LSB steps and over-range pulses are run by `make recorded` outside CI and have not been run on the new converter. DNL, INL with mismatch, model agreement, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`.
 
 ## 3 Use
 
