@@ -74,9 +74,9 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - linearity, mismatch tt
      - The linearity bench and the model are not built yet. The mismatch
        deck reads the lap bin's parts in the running loop over ten samples
-       at tt: the gate's width change has 35.2 ps sigma against 3 ps, and
-       the shrinks of cells 2 to 8 spread by 10.8 to 26.4 ps sigma within a
-       sample against 3.5 ps (rows gate_mismatch and cell_spread, pending).
+       at tt: with the new blocks the gate's width change has 1.96 ps sigma
+       against 3 ps (met), and the shrinks of cells 2 to 8 spread by 3.22 to
+       5.72 ps sigma within a sample against 3.5 ps (cell_spread, pending).
    * - R8
      - LSB at fast falls below 28 ps.
      - high
