@@ -31,8 +31,8 @@ vpulse pulse_source 0 pwl(0 0 20n 0 20.1n {vdd} 29.5n {vdd} 29.6n 0
 set num_threads=1
 option klu
 * Under KLU the operating point of the regulated reference fails without a
-* larger gmin and a shunt. 1 Tohm on every node leaks 2 pA at most.
-option rshunt=1e12
+* larger gmin and a shunt. 1 Gohm on every node leaks 2 nA at most.
+option rshunt=1e9
 option gmin=1e-10
 * The run ends when the third frame's done has fallen with valid high, since
 * nothing follows it. The third frame's start clears valid at 2.0075 us.

@@ -17,8 +17,8 @@ TROPS mismatch: cell shrinks of line A and gate change of one sample
 set num_threads=1
 option klu
 * Under KLU the operating point of the regulated reference fails without a
-* larger gmin and a shunt. 1 Tohm on every node leaks 2 pA at most.
-option rshunt=1e12
+* larger gmin and a shunt. 1 Gohm on every node leaks 2 nA at most.
+option rshunt=1e9
 option gmin=1e-10
 
 * ------------------------------------------------------------------------------

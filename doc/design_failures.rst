@@ -266,9 +266,14 @@ code while the quiet frame converted to 86 (clean-clone CI of commit
 494a895). In the same frame a gmin of 1e-10 S let dynamic gmin stepping
 complete, and so did leaving KLU out.
 
+At skew_fast the quiet frame still failed with a 1 Tohm shunt and gmin at
+1e-10 S, with gmin at 1e-9 S and without KLU, and passed with a 1 Gohm
+shunt (operating point and 0.3 ns of the frame, hand runs).
+
 Fix: the whole-converter, loop and mismatch decks keep KLU and set
-``option rshunt=1e12`` and ``option gmin=1e-10``. The shunt leaks at most
-2 pA from any node, and the gmin conductances carry at most 0.2 nA.
+``option rshunt=1e9`` and ``option gmin=1e-10``. The shunt leaks at most
+2 nA from any node, and the gmin conductances carry at most 0.2 nA. The
+frames have been run with these settings only that far, at skew_fast.
 
 18 Time reversal in the Icarus shim in the convert deck at 200 MHz
 ==================================================================
