@@ -18,9 +18,8 @@ STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # steprecord, doc/step_record.rst) runs a deck at its step limit and at half
 # of it. SIGNOFF_STEP_LIMIT, which signoff sim --at step_limit=... sets,
 # replaces the limit there. At 100 ps the Icarus shim reported a time
-# reversal. Under KLU the operating point of the regulated reference needs
-# gmin at 1e-10 and a 1 Gohm shunt on every node (design failure 17).
-STEP_OPTIONS = "option klu\noption rshunt=1e9\noption gmin=1e-10"
+# reversal.
+STEP_OPTIONS = "option klu"
 STEP_LIMIT = "5p"
 STEP_LIMIT_FORM = re.compile(r"^\d+(\.\d+)?[pn]$")
 

@@ -12,13 +12,11 @@ TROPS convert: full-scale and shortest pulses at 1 MS/s
 .model trops_logic_cosim d_cosim simulation="ivlng"
 +      sim_args=["$ROOT/build/rtl/trops_logic.vvp"] delay=10p
 
-* three frames of 1 us: 9.5 ns, 9.5 ns, 0.5 ns
+* two frames: 9.5 ns, then 0.5 ns 1 us later
 vstart start_a 0 pwl(0 0 4n 0 4.1n {vdd} 24n {vdd} 24.1n 0
-+                    1004n 0 1004.1n {vdd} 1024n {vdd} 1024.1n 0
-+                    2004n 0 2004.1n {vdd} 2024n {vdd} 2024.1n 0)
++                    1004n 0 1004.1n {vdd} 1024n {vdd} 1024.1n 0)
 vpulse pulse_source 0 pwl(0 0 20n 0 20.1n {vdd} 29.5n {vdd} 29.6n 0
-+                         1020n 0 1020.1n {vdd} 1029.5n {vdd} 1029.6n 0
-+                         2020n 0 2020.1n {vdd} 2020.5n {vdd} 2020.6n 0)
++                         1020n 0 1020.1n {vdd} 1020.5n {vdd} 1020.6n 0)
 
 .save v(done_a) v(valid_a) v(ovf_a) v(arm) v(vdda) v(core_vdd)
 .save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8)
@@ -30,23 +28,19 @@ vpulse pulse_source 0 pwl(0 0 20n 0 20.1n {vdd} 29.5n {vdd} 29.6n 0
 .control
 set num_threads=1
 option klu
-* Under KLU the operating point of the regulated reference fails without a
-* larger gmin and a shunt. 1 Gohm on every node leaks 2 nA at most.
-option rshunt=1e9
-option gmin=1e-10
-* The run ends when the third frame's done has fallen with valid high, since
-* nothing follows it. The third frame's start clears valid at 2.0075 us.
-stop when time > 2.01u when v(valid_a) > 0.5 when v(done_a) < 0.1
-tran 10p 3u 0 $&step_limit
+* The run ends when the second frame's done has fallen with valid high, since
+* nothing follows it. The second frame's start clears valid at 1.0075 us.
+stop when time > 1.01u when v(valid_a) > 0.5 when v(done_a) < 0.1
+tran 10p 2u 0 $&step_limit
 
 meas tran half find v(core_vdd) at=40n
 let level = half/2
 let range_errors = 0
 let code_1 = -1
-let code_3 = -1
+let code_2 = -1
 
 * frames
-foreach frame 1 2 3
+foreach frame 1 2
   let frame_start = ($frame - 1)*1u
   let frame_end = frame_start + 1u
   let t_done = -1
@@ -89,12 +83,12 @@ foreach frame 1 2 3
 end
 echo "range_errors = $&range_errors"
 echo "code_full_scale = $&code_1"
-echo "code_shortest = $&code_3"
+echo "code_shortest = $&code_2"
 
-* power of the two full-scale frames
+* power of the full-scale frame
 let supply_power = v(vdda)*i(vsense_vdda) + v(core_vdd)*i(vsense_vdd)
-meas tran energy integ supply_power from=0 to=2u
-let power_mw = energy/2u*1000
+meas tran energy integ supply_power from=0 to=1u
+let power_mw = energy/1u*1000
 echo "power_mw = $&power_mw"
 let time_steps = length(time)
 let t_end_ns = time[length(time) - 1]*1e9

@@ -57,8 +57,11 @@ ain [rst_n_a start_a busy ovr q8 q7 q6 q5 q4 q3 q2 q1]
 +   [rst_n start busy_d ovr_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
+* Until its first clock edge the logic's outputs are unknown. They are held
+* at their reset level, low, because half of vdd on arm and clear left the
+* gate's latches and the flip-flops without an operating point under KLU.
 aout [arm_d clear_d] [arm_logic clear_logic] drive_logic
-.model drive_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
+.model drive_logic dac_bridge out_low=0 out_high={vdd} out_undef=0
 +      input_load=1f t_rise=50p t_fall=50p
 
 aread [ready done valid ovf code8 code7 code6 code5 code4 code3 code2 code1 code0]

@@ -162,9 +162,9 @@ class Timeline(unittest.TestCase):
     def test_convert_deck_frames_start_like_the_single_conversions(self):
         deck = (conversion.ROOT / "benches" / "convert.sp").read_text()
         starts = re.findall(r"(\d+)n 0 \1\.1n \{vdd\}", deck)
-        self.assertEqual(len(starts), 6)
+        self.assertEqual(len(starts), 4)
         offsets = sorted(float(t) % 1000 for t in starts)
-        self.assertEqual(offsets, [conversion.START_AT_NS] * 3 + [conversion.PULSE_AT_NS] * 3)
+        self.assertEqual(offsets, [conversion.START_AT_NS] * 2 + [conversion.PULSE_AT_NS] * 2)
 
 
 if __name__ == "__main__":
