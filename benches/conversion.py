@@ -35,6 +35,7 @@ FRAME_END_NS = START_AT_NS + 1000.0
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)\s*$")
 READOUT = ("done", "code", "valid", "ovf", "t_done_ns", "t_disarm_ns", "t_last_tap_ns",
            "time_steps", "t_end_ns")
+LOOP_PERIOD = "loop_period_ns"
 
 
 class ConversionError(Exception):
@@ -81,15 +82,32 @@ end
 """
 
 
-def deck_text(width_ns, header, netlist, vdd, extra="", trace=False):
+def loop_period(half):
+    """Control lines that print the time between the first two passes at gate_out."""
+    return f"""
+* loop period: first and second rise at the gate's output
+let t_first = -1
+let t_second = -1
+meas tran t_first when v(xcore.gate_out)={half} rise=1
+meas tran t_second when v(xcore.gate_out)={half} rise=2
+if t_first gt 0 and t_second gt t_first
+  let loop_period_ns = (t_second - t_first)*1e9
+  echo "{LOOP_PERIOD} = $&loop_period_ns"
+end
+"""
+
+
+def deck_text(width_ns, header, netlist, vdd, extra="", trace=False, period=False):
     """One conversion of a pulse of width_ns, read out when done rises."""
     if not width_ns > 0:
         raise ConversionError(f"pulse width must be positive, got {width_ns}")
     limit = step_limit()
-    trace_saves = ".save v(xcore.gate_out) v(xcore.loop)" if trace else ""
+    trace_saves = ".save v(xcore.gate_out) v(xcore.loop)" if trace or period else ""
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     half = vdd / 2
     trace_lines = lap_trace(half) if trace else ""
+    if period:
+        trace_lines += loop_period(half)
     taps = " ".join(f"xcore.d{i}" for i in range(1, 17))
     bits = " ".join(f"c{i}" for i in range(9))
     return f"""TROPS conversion of a {width_ns:g} ns pulse

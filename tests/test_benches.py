@@ -60,6 +60,17 @@ class Overrange(unittest.TestCase):
                          ["a: no done"])
 
 
+    def test_window_straddles_the_loop(self):
+        widths = overrange.window_widths(15.6)
+        self.assertAlmostEqual(widths["loop_less_0p2"], 15.4)
+        self.assertAlmostEqual(widths["loop_plus_0p5"], 16.1)
+
+    def test_window_needs_a_loop(self):
+        for loop_ns in (0.0, -15.6, float("nan")):
+            with self.assertRaises(ValueError):
+                overrange.window_widths(loop_ns)
+
+
 class SupplyNoise(unittest.TestCase):
 
     def test_shift(self):

@@ -124,6 +124,13 @@ class Deck(unittest.TestCase):
         self.assertIn("22.75n 1.7 22.85n 0)", text)
         self.assertIn("v(arm)=0.85 fall=1", text)
 
+    def test_loop_period_only_when_asked(self):
+        plain = conversion.deck_text(9.5, "header.spice", "cells.spice", 1.8)
+        timed = conversion.deck_text(9.5, "header.spice", "cells.spice", 1.8, period=True)
+        self.assertNotIn("loop_period_ns", plain)
+        self.assertIn("v(xcore.gate_out)=0.9 rise=2", timed)
+        self.assertIn(".save v(xcore.gate_out)", timed)
+
     def test_bad_width_fails(self):
         with self.assertRaises(conversion.ConversionError):
             conversion.deck_text(0, "header.spice", "cells.spice", 1.8)
