@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 880 1100 0 0 {name=l141 lab=busy_n}
 C {devices/lab_pin.sym} 920 1100 0 1 {name=l142 lab=vss}
 C {devices/lab_pin.sym} 920 1070 0 1 {name=l143 lab=busy_q}
 C {devices/lab_pin.sym} 920 1130 0 1 {name=l144 lab=vss}
-T {loop high after the start and before busy: the injection window and its release} 1260 1170 0 0 0.2 0.2 {}
+T {loop high after the start and before enable: the injection window and the release of recirculation} 1260 1170 0 0 0.2 0.2 {}
 T {busy and over-range outputs, W 0.84 / 0.42 on vdd: 2 fF of wire into the bridge} 1940 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1000 0 0 {name=MPSO1 L=0.15 W=0.84 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1000 0 0 {name=l145 lab=loop_n}
@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 1570 1000 0 1 {name=l150 lab=vdda}
 C {devices/lab_pin.sym} 1570 970 0 1 {name=l151 lab=so_stack1}
 C {devices/lab_pin.sym} 1570 1030 0 1 {name=l152 lab=so_stack2}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=MPSO3 L=0.15 W=0.84 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l153 lab=busy_q}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l153 lab=enable}
 C {devices/lab_pin.sym} 1820 1000 0 1 {name=l154 lab=vdda}
 C {devices/lab_pin.sym} 1820 970 0 1 {name=l155 lab=so_stack2}
 C {devices/lab_pin.sym} 1820 1030 0 1 {name=l156 lab=set_ovr}
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 1570 1100 0 1 {name=l162 lab=vss}
 C {devices/lab_pin.sym} 1570 1070 0 1 {name=l163 lab=set_ovr}
 C {devices/lab_pin.sym} 1570 1130 0 1 {name=l164 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=MNSO3 L=0.15 W=0.42 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 1100 0 0 {name=l165 lab=busy_q}
+C {devices/lab_pin.sym} 1780 1100 0 0 {name=l165 lab=enable}
 C {devices/lab_pin.sym} 1820 1100 0 1 {name=l166 lab=vss}
 C {devices/lab_pin.sym} 1820 1070 0 1 {name=l167 lab=set_ovr}
 C {devices/lab_pin.sym} 1820 1130 0 1 {name=l168 lab=vss}
