@@ -42,7 +42,7 @@ build/tests/logic_cosim_smoke.log: tests/cases/logic_cosim_smoke.sp $(RTL_VVP)
 	@grep -q '^code = 35$$' $@ || { echo "logic smoke test: code 35 expected"; mv $@ $@.failed; exit 1; }
 
 conversion: all
-	python3 benches/convert_once.py --width $(WIDTH)
+	TROPS_WIDTH_NS=$(WIDTH) signoff sim signoff/trops.toml conversion --corner tt --out build/conversion
 
 signoff: all
 	signoff run signoff/trops.toml
@@ -62,7 +62,7 @@ laptrace: all
 	signoff sim signoff/trops.toml laptrace --corner tt --at temp=100 --out build/laptrace/hot
 
 framecost: all
-	python3 benches/framecost.py
+	signoff sim signoff/trops.toml framecost --corner tt --out build/framecost
 
 CROSSINGS := slow_cold,fast_hot_low,slow_passives_low,fast_passives_high,sf_hot,fs_hot
 

@@ -315,28 +315,6 @@ def print_cpu():
           f"largest run {usage.ru_maxrss / 1e6:.2f} GB")
 
 
-LEAVES = ("trops_cell", "trops_bias", "trops_gate", "trops_flop")
-
-
-def typical_inputs(folder):
-    """Header and leaf netlists for runs at tt outside sign-off."""
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header = folder / "header.spice"
-    header.write_text(f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                      ".temp 27\n.param vdd=1.8\n.param vdda=1.8\n")
-
-    # xschem comments out the top subcircuit line of each leaf
-    cells = []
-    for leaf in LEAVES:
-        path = ROOT / "build" / "xschem" / f"{leaf}.spice"
-        if not path.is_file():
-            sys.exit(f"missing netlist {path}; run make first")
-        cells.append(path.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends"))
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(cells))
-    return header, netlist
-
-
 def signoff_inputs():
     try:
         header = os.environ["SIGNOFF_HEADER"]

@@ -2,7 +2,6 @@
 # framecost.py  CPU time and memory of one whole-converter frame at tt
 # ------------------------------------------------------------------------------
 
-import argparse
 import resource
 
 import conversion
@@ -11,18 +10,13 @@ WIDTHS_NS = (0.5, 4.0, 9.5)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="CPU time of one frame at 0.5, 4 and 9.5 ns.")
-    parser.add_argument("--out", default="build/framecost")
-    args = parser.parse_args()
-    folder = (conversion.ROOT / args.out).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = conversion.typical_inputs(folder)
+    header, netlist, folder, vdd = conversion.signoff_inputs()
     print(f"step settings: {conversion.STEP_OPTIONS}, limit {conversion.step_limit()}")
     total = 0.0
     for width in WIDTHS_NS:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         name = f"w{width:.3f}".replace(".", "p")
-        readout = conversion.run_one(folder, name, conversion.deck_text(width, header, netlist, 1.8))
+        readout = conversion.run_one(folder, name, conversion.deck_text(width, header, netlist, vdd))
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         minutes = (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime) / 60
         total += minutes
