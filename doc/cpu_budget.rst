@@ -88,61 +88,72 @@ The step record (doc/step_record.rst) sets each bench's limit. The
 conversion frames of transfer and supply_noise run at 5 ps, which the lap
 trace passes at tt and at tt and 100 C. supply_noise at 50 ps failed its own
 record, because one aggressor phase read one code more at 50 ps than at
-25 ps at tt and 100 C. The convert deck runs three frames of 1 us each, and
-at 5 ps it would cost about 40 CPU minutes a corner, so it keeps 50 ps, where
-its own figures (range errors and power) pass its record against 25 ps at tt, fast and tt at 100 C.
+25 ps at tt and 100 C. The convert deck recorded its own figures (range
+errors and power) at 50 ps against 25 ps at tt, fast and tt at 100 C, and
+runs at 25 ps because the Icarus shim needs it at the 200 MHz clock (design
+failure 18).
+
+The convert deck ran three frames of 1 us (9.5, 9.5 and 0.5 ns) and took
+the power over the first two. It now runs one full-scale frame of 1 us and
+the shortest conversion 1 us after it, and takes the power over the
+full-scale frame. The second full-scale frame only repeated the first, and
+the shortest conversion still follows a full-scale one at 1 MS/s. The run
+ends at about 1.08 us instead of 2.08 us, which removes about half of its
+time steps.
 
 3 Rows of CI
 ============
 
-The boundary and overrange benches no longer run in CI. Their own rows
-moved to benches/recorded.toml, which ``make recorded`` runs at every corner
-outside CI, because their 28 frames at each corner alone would take more
-than the whole budget. The table below gives every bench that CI runs, its
-frames and its CPU minutes in the clean-clone CI named in the README.
+The boundary and overrange benches do not run in CI. Their own rows are in
+benches/recorded.toml, which ``make recorded`` runs at every corner outside
+CI, because their 28 frames at each corner alone would take more than the
+whole budget. The clean-clone ``.ci/run`` of commit c8f8545 printed 546.2
+CPU minutes and 85 minutes 42 seconds of wall time on 8 cores, which it
+shared with one overrange run (29.5 CPU minutes of its own) for its first
+20 minutes. The table below splits that total over the benches.
 
-=================================  ==============  ===============================  =====  =========
-Bench (rows)                       Corners         Runs                             Step   Estimate
-=================================  ==============  ===============================  =====  =========
-transfer (function_tt)             tt              20 frames                        5 ps   117
-supply_noise                       all five        25 frames of 4 ns                5 ps   140
-convert (function_corners, power)  tt, slow, fast  3 decks of three 1 us frames     25 ps  84
-mismatch (three own rows)          tt              10 samples of one lap            5 ps   16
-lsb                                all five        5 runs                           5 ps   30
-lsb_supply                         all five        5 runs of three supplies         5 ps   68
-loop                               tt, slow, fast  3 runs                           5 ps   23
-lsb_temp                           tt              1 run over temperature           5 ps   20
-ref_startup, flop_reset, fault     all five        11 short runs                    --     2
-sum                                                                                        500
-=================================  ==============  ===============================  =====  =========
+=================================  ==============  ===================================  =====  ===========
+Bench (rows)                       Corners         Runs                                 Step   CPU minutes
+=================================  ==============  ===================================  =====  ===========
+transfer (function_tt)             tt              20 frames                            5 ps   131.0
+supply_noise                       all five        25 frames of 4 ns                    5 ps   180.8
+convert (function_corners, power)  tt, slow, fast  3 decks of a 1 us full-scale frame   25 ps  50
+                                                   and a shortest conversion
+lsb_supply                         all five        5 runs of three supplies             5 ps   75
+loop                               tt, slow, fast  3 runs                               5 ps   36
+lsb                                all five        5 runs                               5 ps   32
+lsb_temp                           tt              1 run over temperature               5 ps   22
+mismatch (three own rows)          tt              10 samples of one lap                5 ps   19
+ref_startup, flop_reset, fault     all five        11 short runs                        --     1
+sum                                                                                            546
+=================================  ==============  ===================================  =====  ===========
 
-The estimates take about 5.8 CPU minutes for the mean transfer frame, from
-its simulated time, and 5.6 for a 4 ns frame at 5 ps (section 1), 13.7 CPU minutes for the convert deck at 50 ps (its run
-at tt), doubled for the 25 ps that the Icarus shim needs at the 200 MHz clock (design failure 18), and the block decks' runs at tt of ``signoff sim`` beside other
-simulations (loop 7.7 CPU minutes). The lsb decks took 5.2 to 7.9 CPU
-minutes a corner for lsb, 11.6 to 16.5 for lsb_supply at tt, slow, fast and
-skew_fast, and
-19.8 for lsb_temp, two runs at a time on a shared machine, with the trains
-of doc/corners.rst section 3. Each command bench prints the CPU minutes of its own ngspice runs
-in its log (the line ``# cpu``). The clean-clone CI of commit 03b7cdc shared
-its 8 cores with ``make recorded`` for its first 50 minutes, and its transfer
-bench hit the 90-minute time-out with 17 of its 20 frames ended, so the
-whole-converter benches now have longer time-outs (180 and 240 minutes).
+The two command benches print the CPU minutes of their own ngspice runs in
+their logs (the line ``# cpu``), 131.0 for transfer and 29.3 to 41.3 a
+corner for supply_noise. The decks print no CPU time, so the remaining
+234 minutes are split in proportion to the wall time of each deck's runs,
+taken from the times of their files, which add up to 322 minutes with
+about 11 simulations on the 8 cores. The build, the unit tests and the
+logic smoke test take well under a minute.
 
 4 What remains over
 ===================
 
-With every deck at a limit that passes the step record, CI needed about
-twice its budget, and the conversion frames took nearly three quarters of
-it. The 200 MHz clock (section 1) removes the idle time that the logic set.
-If the CPU time of a step stays as it was, the time steps of section 1
-bring the transfer's 20 frames from 117 to about 71 CPU minutes (0.61 of
-their steps) and the 25 supply-noise frames from 140 to about 82 (0.59),
-so CI would need about 307 CPU minutes. This estimate has not been checked
-by a run of CI. The step record wins over the budget, so the budget stays
-in signoff/pending. The items that would bring it down further are given
-below.
+CI needs 2.7 times its budget. The 45 conversion frames of transfer and
+supply_noise take 57% of it, the convert deck 9% and the block decks 34%. A 4 ns frame costs
+6 to 8 CPU minutes against the plan's 2, because at the 5 ps limit that the
+step record sets, its 170 to 230 simulated nanoseconds take 34 000 to
+46 000 time steps of about 1 000 transistors. The 200 MHz clock and the
+short gate have already removed the idle time and 300 transistors. What
+would bring CI down further changes what a row measures, so each needs its
+own reason and a step record:
 
-1. The short gate of the wide cell, which removes about 300 of the 1180
-   transistors from every time step.
-2. Fewer or shorter frames and trains, row by row, each with its reason.
+1. Fewer aggressor phases in supply_noise. The loop delay is not a multiple
+   of the 10 ns aggressor period, so each lap meets the aggressors at
+   another phase, and all four phases read the quiet code at all five
+   corners in this run.
+2. Shorter trains in lsb_supply, whose three supplies each run a full-scale
+   train.
+3. A coarser limit in the block decks where their record allows it.
+
+The budget stays in signoff/pending with this run's total.

@@ -274,6 +274,8 @@ Fix: the whole-converter, loop and mismatch decks keep KLU and set
 ``option rshunt=1e9`` and ``option gmin=1e-10``. The shunt leaks at most
 2 nA from any node, and the gmin conductances carry at most 0.2 nA. The
 frames have been run with these settings only that far, at skew_fast.
+Failure 20 later found the cause in the whole-converter decks, which no
+longer set the shunt and gmin.
 
 18 Time reversal in the Icarus shim in the convert deck at 200 MHz
 ==================================================================
@@ -291,8 +293,9 @@ as at 50 MHz, but sign-off counts the error lines as a failed run, so
 at 5 ps printed no such error in any of their six runs at 200 MHz.
 
 Fix: the convert deck runs at 25 ps, against which its figures were already
-recorded. At tt the 25 ps run has printed no time reversal. It has not been
-run at slow and fast yet.
+recorded. At 25 ps the deck of three frames printed no time reversal at tt,
+slow or fast, and read no range error (codes 203 and 12 at tt, 187 and 14 at
+slow, 291 and 17 at fast, ``signoff sim`` of commit 4ec6c0a).
 
 19 Power over the row with the regulated reference
 ==================================================
@@ -310,3 +313,39 @@ With the smaller tails the lsb deck reads 47.80 and 32.86 ps at tt and fast
 against 47.73 and 32.82 ps, with drifts of +6.0 and +7.8% against +5.4 and
 +7.5%, and the lsb_temp deck 45.29 ps at -20 C against 45.25 ps (``signoff
 sim``, 5 ps). The convert deck has not been run again with them.
+
+20 Operating point of the converter while the logic's outputs are unknown
+=========================================================================
+
+The clean-clone CI of commit 4ec6c0a failed because the quiet 4 ns frame of
+supply_noise at skew_slow found no operating point. Gmin stepping, source
+stepping and the transient operating point all failed, with a singular
+matrix at a body node of a dummy cell's feedback device, and the frame read
+no code. Its aggressor frames, whose circuit at time zero differs only by
+16 idle buffers, converted to 76. At tt every quiet, aggressor and transfer
+frame reached its operating point only through ngspice's transient
+fallback. Hand runs of the operating point and 0.3 ns of a frame showed the
+result flipping with small changes: a 100 Mohm shunt passed at skew_slow
+and failed at tt, and gmin at 1e-9 S did the opposite.
+
+Icarus resets the logic only at the first clock edge (2.5 ns), so until then
+its outputs are unknown, and the bridge into ``arm`` and ``clear`` gave half
+of ``vdd`` for an unknown level. The gate's latches and the clear inputs of
+the eight flip-flops sat at mid-supply in the operating point.
+
+Fix: the bridge gives 0 V for an unknown level, which is the level that
+reset gives both outputs. With this alone and KLU, without the shunt and
+gmin of failure 17, the quiet and the aggressor frame reach their operating
+point at all five corners, by gmin stepping and at tt by the transient
+fallback (hand runs of the operating point and 0.3 ns at each corner). The
+whole-converter decks no longer set the shunt and gmin. The loop and
+mismatch decks, which have no logic, keep them.
+
+``make framecost`` and ``make conversion`` then still found no operating
+point at tt. They wrote their own model header with one ``.lib`` call and
+ran ngspice with its default start-up file, so their frames were not the
+frames that sign-off runs. A gmin of 1e-10 S or a 10 Gohm shunt let that
+frame converge, which shows again how little separates the outcomes. Both
+targets now run as command benches through ``signoff sim`` at tt, with the
+sign-off's models and start-up settings, and their frames are those of the
+transfer bench.

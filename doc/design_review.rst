@@ -143,7 +143,7 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - high
      - 2 CPU minutes a frame, 200 CPU minutes a run.
      - .ci/run
-     - Open. With the pulse entering at 80 ns a 5 ps frame takes 51 000 to 67 000 steps for 0.5 to 4 ns, and make framecost gave a mean of 7.69 CPU minutes a frame beside other simulations (doc/cpu_budget.rst). The clean-clone CI of commit 03b7cdc failed when its transfer bench hit the 90-minute time-out on a machine shared with make recorded.
+     - Open. The clean-clone CI of commit c8f8545 took 546.2 CPU minutes and 85.7 minutes of wall time on 8 cores, so a two-core machine would need about 4.5 hours. make framecost on the new converter is in doc/cpu_budget.rst section 1.
    * - R16
      - The gate's width change is over budget at both extreme corners.
      - medium
@@ -215,8 +215,11 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - Fixed in the gate. ovr also sets while the loop input is high between
        the start of injection and busy, and a pulse 0.2 ns shorter than
        the loop sets ovr at tt, slow and fast (loop,
-       ovr_set_under_loop). The overrange bench does not yet convert the
-       loop delay minus 0.2 and plus 0.5 ns.
+       ovr_set_under_loop). The overrange bench also converts its own
+       loop period minus 0.2 ns and plus 0.5 ns (15.397 and 16.097 ns at
+       tt), and both end with ``ovf`` and no valid code (``signoff sim
+       benches/recorded.toml overrange --corner tt``, commit c8f8545, 0
+       misses). The other corners are not run.
    * - R26
      - The conversion decks' step limit is too coarse.
      - high
@@ -280,8 +283,10 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - high
      - CPU table rebuilt on the new circuit.
      - .ci/run
-     - Open. doc/cpu_budget.rst gives the CPU time of the clean-clone CI of the
-       new converter.
+     - Open. The clean-clone CI of commit c8f8545 took 546.2 CPU minutes
+       and 85.7 minutes on 8 cores. doc/cpu_budget.rst section 3 splits it
+       over the benches, 312 minutes of it in the transfer and supply-noise
+       frames.
    * - R34
      - The wide cell spends most of the power budget.
      - medium
@@ -309,25 +314,28 @@ mismatch_lsb       R7, LSB of each sample                           tt, 10      
                                                                     samples
 gate_mismatch      R7 and R16, sigma of the gate's width change     tt, 10       1.96 ps
                                                                     samples
-boundary_steps     R1 and R6, quarter-LSB steps across fine codes   all five     0 bad steps at tt, other
-                   7 to 9 (codes 23 to 25) and the wrap to code 32               corners not run
-overrange_flagged  R9, 13 ns, 35 ns and held pulses                 all five     0 misses at tt, other
-                                                                                 corners not run
+boundary_steps     R1 and R6, quarter-LSB steps across fine codes   all five     0 bad steps at tt on the
+                   7 to 9 (codes 23 to 25) and the wrap to code 32               first cut, not run on the
+                                                                                 new converter
+overrange_flagged  R9 and R25, 13 ns, 35 ns and held pulses, and    all five     0 misses at tt, other
+                   the loop period minus 0.2 ns and plus 0.5 ns                  corners not run
 =================  ===============================================  ===========  ==========================
 
 The mismatch figures come from ``signoff sim signoff/trops.toml mismatch
 --corner tt --samples 10`` (seeds 1 to 10) on the new blocks, before the
-regulator tails were cut. The boundary and overrange rows below were run on
-the first cut and not yet on the new converter. The boundary and overrange
-figures come from ``make recorded CORNERS=tt`` with a 5 ps limit, which took
-192.3 and 35.5 CPU minutes for the two benches beside a CI run. The
-quarter-LSB steps read codes 23 to 25 over 0.969 to 1.088 ns and 31 to 34
-over 1.350 to 1.469 ns, one code at a time. At typical
-the loop is 16 ns long, so the 13 ns pulse does not meet its own leading
-edge and converts to a valid code of 280, above the 205 of 9.5 ns. The row
-accepts that result, because the failure of R9 was an over-range pulse read
-as a valid code at or below full scale. The 35 ns and held pulses end with
-``ovf``.
+regulator tails were cut. The boundary figures come from ``make recorded
+CORNERS=tt`` on the first cut with a 5 ps limit, which took 192.3 CPU
+minutes beside a CI run. The quarter-LSB steps read codes 23 to 25 over
+0.969 to 1.088 ns and 31 to 34 over 1.350 to 1.469 ns, one code at a time.
+
+The overrange figures come from ``signoff sim benches/recorded.toml
+overrange --corner tt`` on the new converter (commit c8f8545, 29.5 CPU
+minutes beside a CI run). The full-scale conversion reads code 202 and a
+loop period of 15.597 ns, so the window pulses are 15.397 and 16.097 ns wide.
+Both end with ``ovf``, as do the 35 ns and held pulses. The 13 ns pulse does
+not meet its own leading edge and converts to a valid code of 276, above
+full scale. The row accepts that result, because the failure of R9 was an
+over-range pulse read as a valid code at or below full scale.
 
 3 Review of the new converter
 =============================
@@ -383,8 +391,10 @@ table below gives each finding.
        converts with ``valid`` high, a few LSB low, above full scale.
      - low
      - Take ``enable`` into the set term instead of ``busy``.
-     - reading of trops_gate
-     - Open. Not changed in this commit.
+     - reading of trops_gate, overrange at tt
+     - Fixed in commit c8f8545. The set term is ``loop`` and ``started``
+       and not ``enable``. The overrange bench at tt reads 0 misses after
+       the change.
    * - R38
      - The decks print the gate's width change, ``ovr_set_under_loop``,
        ``busy_ok``, ``second_blocked`` and the load drift, but no row judges
@@ -395,7 +405,8 @@ table below gives each finding.
        bench.
      - loop fast (``ovr_set_under_loop = 1``, change 1.23 ps, loop
        11.93 ns)
-     - Open. The gate's change misses its 2 ps budget at tt and slow, so a
+     - Open for the rows. The overrange bench now converts the two widths
+       (R25). The gate's change misses its 2 ps budget at tt and slow, so a
        row for it would stand in signoff/pending.
    * - R39
      - The loop is 11.93 ns at fast in the reviewer's run, under the plan's

@@ -247,7 +247,8 @@ now let it enter at 80 ns (doc/cpu_budget.rst section 1), which leaves the
 1 us at 1 MS/s, which at 5 ps would cost about 40 CPU minutes a corner. Its
 figures are a count of failed conversions and the power over two full-scale
 frames, so it was recorded at 50 ps against 25 ps (``benches/steprecord.py
-convert``, decks of this commit).
+convert``, decks of this commit). The deck now runs one full-scale frame and the
+shortest conversion after it, at 25 ps (doc/cpu_budget.rst section 2).
 
 .. code-block:: text
 

@@ -33,26 +33,29 @@ The blocks are listed in the table below.
 
 ## 2 Results
 
-The converter holds the wide delay cell, the short input gate and the regulated process-tracking reference, and the logic runs from a 200 MHz bench clock. No whole `.ci/run` of this converter has ended yet. The figures below come from single-bench runs of `signoff sim signoff/trops.toml BENCH --corner CORNER` on the schematic (transistors with junction areas and estimated wire loads, no layout yet) with a 5 ps step limit, and each names the reference it was run with. Missed figures are marked and stand in `signoff/pending`.
+The converter holds the wide delay cell, the short input gate and the regulated process-tracking reference, and the logic runs from a 200 MHz bench clock. The figures below come from the clean-clone `.ci/run` of commit c8f8545 (SIGNOFF OPEN, 546.2 CPU minutes and 86 minutes on 8 cores), on the schematic (transistors with junction areas and estimated wire loads, no layout yet). The block and conversion decks run at a 5 ps step limit and the convert deck at 25 ps. Missed figures are marked and stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | skew_fast | skew_slow |
 |---|---|---|---|---|---|---|
-| LSB under conversion load (ps) | 28 to 60 | 47.73 | 52.54 | 32.82 | 41.21 | 54.74 |
-| LSB deviation over -20 to 100 C (%) | at most 6 | 5.21 (stretch 3% missed) | – | – | – | – |
-| LSB supply sensitivity, 1.7 to 1.9 V (%/mV) | at most 0.2 | 0.051 | 0.115 | 0.132 | 0.169 | not run |
-| Reference start-up after the ramp (us) | at most 2 | 0.07 | 0.17 | 0 | 0 | 0.19 |
-| Loop delay (ns), first-cut reference | at least 11 | 15.64 | 19.00 | 12.04 | – | – |
-| Failed 0.5 and 9.5 ns conversions at 1 MS/s (convert, 25 ps) | 0 | 0 | not run | not run | – | – |
-| Power at 1 MS/s, full scale (mW), regulator tails of 36 uA | at most 1 | 1.013 (missed) | – | – | – | – |
-| Gate width change with mismatch, sigma of ten samples (ps, own row) | at most 3 | 1.96 | – | – | – | – |
-| LSB of each mismatch sample (ps, own row) | 28 to 60 | 44.1 to 52.8 | – | – | – | – |
-| Spread of cells 2 to 8 in a mismatch sample (ps sigma, own row) | at most 3.5 | 3.22 to 5.72 (missed in eight samples) | – | – | – | – |
+| LSB under conversion load (ps) | 28 to 60 | 47.80 | 52.71 | 32.86 | 41.54 | 54.79 |
+| LSB deviation over -20 to 100 C (%) | at most 6 | 5.25 (stretch 3% missed) | – | – | – | – |
+| LSB supply sensitivity, 1.7 to 1.9 V (%/mV) | at most 0.2 | 0.053 | 0.116 | 0.133 | 0.172 | 0.081 |
+| Reference start-up after the ramp (us) | at most 2 | 0.02 | 0.11 | 0 | 0 | 0.13 |
+| Loop delay (ns) | at least 11 | 15.65 | 18.90 | 12.05 | – | – |
+| End-point INL of the mean codes, 0.5 to 9.5 ns (LSB) | at most 1 | 0.438 | – | – | – | – |
+| Failed 0.5 and 9.5 ns conversions at 1 MS/s | 0 | 0 | 0 | 0 | – | – |
+| Power at 1 MS/s, full scale (mW) | at most 1 | 0.971 | – | – | – | – |
+| Code shift of 4 ns under the aggressors (LSB) | at most 2 | 0 | 0 | 0 | 0 | 0 |
+| Wrong flip-flop states with a set edge during reset (own row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Gate width change with mismatch, sigma of ten samples (ps, own row) | at most 3 | 1.98 | – | – | – | – |
+| LSB of each mismatch sample (ps, own row) | 28 to 60 | 44.3 to 52.7 | – | – | – | – |
+| Spread of cells 2 to 8 in a mismatch sample (ps sigma, own row) | at most 3.5 | 3.33 to 5.74 (missed in eight samples) | – | – | – | – |
 
-The LSB rows, start-up and supply sensitivity were run with the regulated reference that is in the converter, and the same LSB figures were read again by the lsb bench of an unfinished clean-clone CI of commit 494a895. The loop row was run with the short gate and the wide cell behind the first-cut reference, and the mismatch rows with the regulated reference before its tails were cut (seeds 1 to 10). The regulator tails were then cut to 24 uA (design failure 19), which moves the LSB by under 0.1 ps at tt and fast, lowers the reference's current from 182 to 160 uA and should bring the power to about 0.97 mW. The convert deck has not been run again with them. An unfinished clean-clone CI of commit 494a895 read mean codes of 12.25, 60, 107.75 and 155.25 for 0.5, 2.75, 5 and 7.25 ns at tt, 47.6 ps a code. The end-point INL at tt, the supply-noise shift and the reset-edge row have no figure on the new converter yet, so the first green `.ci/run` gives them. The own rows of quarter-LSB steps and over-range pulses are run by `make recorded` outside CI and have not been run on the new converter. DNL, INL with mismatch, model agreement, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`.
+The transfer at tt reads mean codes of 12.25, 60, 107.5, 155 and 202 for 0.5, 2.75, 5, 7.25 and 9.5 ns, 47.4 ps a code. The full-scale and shortest codes of the convert deck are 203 and 12 at tt, 187 and 14 at slow and 290 and 17 at fast. The quiet 4 ns codes are 86, 81, 122, 100 and 76 at tt, slow, fast, skew_fast and skew_slow, and every aggressor phase reads the quiet code. Figures that no row judges miss their budgets in the plan: the gate changes a pulse's width by up to +4.17, +3.97 and +1.01 ps a pass at tt, slow and fast, worst of the widths from the cells' minimum width to 9.9 ns (budget 2 ps), and the reference drifts under the cells' charge, so that the last pulse of a full-scale train shrinks 4.0 to 12.5% more than the first (budget 0.5%). The own row of over-range pulses is met at tt (`signoff sim benches/recorded.toml overrange --corner tt`, 0 misses, doc/design_review.rst section 2), and the quarter-LSB steps have not been run on this converter. DNL, INL with mismatch, model agreement, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`.
 
 ## 3 Use
 
-One conversion at typical (tt, 1.8 V, 27 C) prints its code:
+One conversion at typical (tt, 1.8 V, 27 C) prints its code. It runs through `signoff sim` as the command bench `conversion`, which no row uses:
 
     make conversion WIDTH=4
 
