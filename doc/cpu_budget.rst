@@ -81,6 +81,26 @@ compare.
 beside 6 to 12 other simulations (one-minute load 6.0 to 12.1 on 8 cores),
 so those minutes say more about the load than about the frames.
 
+``make framecost`` on the converter of commit 5cafff8 (wide cell, short
+gate, regulated reference), which runs through ``signoff sim`` at tt, gave
+the figures in the table below. Nothing else ran on the machine, except two
+short test runs for about 3 minutes of the 4 and 9.5 ns frames.
+
+=========  ============  ==========  ====  ===========
+Width      Run ends at   Time steps  Code  CPU minutes
+=========  ============  ==========  ====  ===========
+0.5 ns     77.6 ns       16221       12    2.32
+4 ns       157.6 ns      32726       86    5.33
+9.5 ns     267.6 ns      55516       202   10.46
+=========  ============  ==========  ====  ===========
+
+The mean is 6.04 CPU minutes a frame against the 2 of the TROPS
+architecture. A time step costs 8.6 to 11.3 ms, against 7.2 ms for the
+first cut and 8.3 ms for the wide cell behind the first-cut gate in the
+idle runs of TROPS architecture section 4.3, so the short gate has not made
+a step cheaper. The frames now end soon after the pulse dies, so their cost
+follows the width.
+
 2 Step limit of each bench
 ==========================
 
@@ -141,7 +161,7 @@ logic smoke test take well under a minute.
 
 CI needs 2.7 times its budget. The 45 conversion frames of transfer and
 supply_noise take 57% of it, the convert deck 9% and the block decks 34%. A 4 ns frame costs
-6 to 8 CPU minutes against the plan's 2, because at the 5 ps limit that the
+6 to 8 CPU minutes against the 2 of the TROPS architecture, because at the 5 ps limit that the
 step record sets, its 170 to 230 simulated nanoseconds take 34 000 to
 46 000 time steps of about 1 000 transistors. The 200 MHz clock and the
 short gate have already removed the idle time and 300 transistors. What

@@ -143,7 +143,7 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - high
      - 2 CPU minutes a frame, 200 CPU minutes a run.
      - .ci/run
-     - Open. The clean-clone CI of commit c8f8545 took 546.2 CPU minutes and 85.7 minutes of wall time on 8 cores, so a two-core machine would need about 4.5 hours. make framecost on the new converter is in doc/cpu_budget.rst section 1.
+     - Open. The clean-clone CI of commit c8f8545 took 546.2 CPU minutes and 85.7 minutes of wall time on 8 cores, so a two-core machine would need about 4.5 hours. make framecost on the new converter gave 2.32, 5.33 and 10.46 CPU minutes for 0.5, 4 and 9.5 ns on a nearly idle machine, a mean of 6.04 against 2 (doc/cpu_budget.rst section 1).
    * - R16
      - The gate's width change is over budget at both extreme corners.
      - medium
@@ -225,7 +225,7 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - high
      - Step record of every bench.
      - make target
-     - Open. make steprecord (doc/step_record.rst): the block decks run at 5 ps. lsb and lsb_supply pass against 2.5 ps, and lsb_temp reads 6.13 and 6.19% at tt, over its row. The transfer and supply-noise frames now run at 5 ps, where the lap trace passes except the gate change at fast, and supply_noise failed its own record at 50 ps. The convert deck keeps 50 ps and passes its own record against 25 ps at all three points.
+     - Open. make steprecord (doc/step_record.rst) on the first cut: the block decks run at 5 ps. lsb and lsb_supply pass against 2.5 ps, and lsb_temp read 6.13 and 6.19% at tt, over its row. The transfer and supply-noise frames run at 5 ps, where the lap trace passed except the gate change at fast, and supply_noise failed its own record at 50 ps. The convert deck passed its own record at 50 ps against 25 ps and runs at 25 ps for the Icarus shim. On the new converter the lap trace keeps its code and mean shrink at 5 ps against 2.5 ps at tt, fast and tt at 100 C, and the gate change per pass moves by 0.19 ps at tt (section 6). The block decks are not recorded on the new blocks.
    * - R27
      - The new blocks are not in the converter.
      - high
@@ -243,8 +243,10 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - make framecost, .ci/run
      - A 4 ns frame at tt ends at 157.6 ns against 330 ns, in 32 869 steps and
        4.12 CPU minutes beside other runs (convert_once, wide cell,
-       short gate, first reference attempt). The CPU total of the CI is
-       in doc/cpu_budget.rst.
+       short gate, first reference attempt). With the regulated reference
+       make framecost gave 32 726 steps and 5.33 CPU minutes for 4 ns on a
+       nearly idle machine, and a mean of 6.04 over 0.5, 4 and 9.5 ns. The
+       CPU total of the CI is in doc/cpu_budget.rst.
    * - R29
      - The wide cell's minimum width lies above the lsb deck's narrow pulse.
      - high

@@ -298,11 +298,49 @@ lsb_temp                    5 ps        row missed at tt, fails at fast
 flop_reset                  10 ps       passes
 ref_startup                 20 ns       passes
 vrefh_sweep                 5 ps        passes where its budget is met
-convert                     50 ps       passes on its own figures (section 4)
-transfer, supply_noise      5 ps        the lap trace passes at tt and at tt and 100 C, and fails only for the gate change at fast
+convert                     25 ps       passed at 50 ps on its own figures (section 4), runs at 25 ps for the Icarus shim
+transfer, supply_noise      5 ps        the lap trace of the first cut failed only for the gate change at fast, see section 6
 boundary, overrange         5 ps        as transfer; run outside CI by make recorded
 ==========================  ==========  =====================================================
 
 At 5 ps the lsb_temp deck did not end within the 30-minute time-out of a
 deck in the clean-clone CI of commit 3c43021, where it shared 8 cores with
 the other benches, so lsb_temp now has 90 minutes and lsb_supply and loop 60.
+
+6 The new converter
+===================
+
+The records above were made on the first-cut cell, gate and reference. The
+converter now holds the wide cell, the short gate and the regulated
+reference, and its logic runs from a 200 MHz clock. Its lap trace was
+recorded again at 5 ps against 2.5 ps (``make steprecord
+BENCHES=laptrace``, commit adcad54, beside a CI run). The output follows.
+
+.. code-block:: text
+
+   ========  =========  ==================  ==========  ===========  ======  ===============  ==========
+   Bench     Point      Figure              Step limit  Half         Moved   Tenth of margin  Result
+   ========  =========  ==================  ==========  ===========  ======  ===============  ==========
+   laptrace  tt         code                5p: 202     2.5p: 202    +0                       recorded
+   laptrace  tt         shrink_mean_ps      5p: 47.31   2.5p: 47.34  +0.031  1.27             pass
+   laptrace  tt         gate_change_min_ps  5p: -0.96   2.5p: -0.77  +0.19   0.104            FAIL
+   laptrace  tt         gate_change_max_ps  5p: 3.08    2.5p: 3.24   +0.16   -0.108           row missed
+   laptrace  fast       code                5p: 288     2.5p: 287    -1                       recorded
+   laptrace  fast       shrink_mean_ps      5p: 33.17   2.5p: 33.22  +0.051  0.517            pass
+   laptrace  fast       gate_change_min_ps  5p: -1.29   2.5p: -1.34  -0.05   0.071            pass
+   laptrace  fast       gate_change_max_ps  5p: 2.32    2.5p: 2.15   -0.17   -0.032           row missed
+   laptrace  tt, 100 C  code                5p: 198     2.5p: 198    +0                       recorded
+   laptrace  tt, 100 C  shrink_mean_ps      5p: 47.81   2.5p: 47.83  +0.016  1.22             pass
+   laptrace  tt, 100 C  gate_change_min_ps  5p: -0.83   2.5p: -0.74  +0.09   0.117            pass
+   laptrace  tt, 100 C  gate_change_max_ps  5p: 4.56    2.5p: 4.65   +0.09   -0.256           row missed
+   ========  =========  ==================  ==========  ===========  ======  ===============  ==========
+
+   step_record_failures = 1
+
+The full-scale code stays put at tt and at tt and 100 C and moves by one at
+fast, and the mean shrink of the sixteen cells in the loop passes at all
+three points. The gate's width change from one pass to the next moves by up
+to 0.19 ps, which is over a tenth of its margin to the 2 ps budget at tt,
+and its largest value misses the budget at all three points (+3.08, +2.32
+and +4.56 ps). The block decks and the convert deck have not been recorded
+on the new blocks.
