@@ -312,7 +312,8 @@ against 0.7418 and 1.2576 V), so the power should fall to about 0.97 mW.
 With the smaller tails the lsb deck reads 47.80 and 32.86 ps at tt and fast
 against 47.73 and 32.82 ps, with drifts of +6.0 and +7.8% against +5.4 and
 +7.5%, and the lsb_temp deck 45.29 ps at -20 C against 45.25 ps (``signoff
-sim``, 5 ps). The convert deck has not been run again with them.
+sim``, 5 ps). The convert deck then read 0.971 mW at tt over its full-scale
+frame (clean-clone CI of commit c8f8545).
 
 20 Operating point of the converter while the logic's outputs are unknown
 =========================================================================

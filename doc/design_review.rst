@@ -175,8 +175,10 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - Fixed in the deck. The lsb deck drives cell 1 from a driver cell with a
        train at the corner's own loop period, and prints line B's mean
        (47.4 ps against 46.9 ps for line A at tt with the first
-       reference attempt). The lap trace of the new converter is not run
-       yet.
+       reference attempt). In the new converter the sixteen cells shrink
+       47.31 ps at tt and 33.17 ps at fast in the lap trace, against 47.80
+       and 32.86 ps in the lsb deck (doc/step_record.rst section 6, clean-
+       clone CI of commit c8f8545).
    * - R20
      - The gate seemed to lose width in the running converter (withdrawn).
      - none
@@ -294,7 +296,9 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - medium
      - Power measured in the convert deck.
      - convert tt
-     - The clean-clone CI of the new converter gives the power row (README).
+     - Met. 0.971 mW at tt over the full-scale frame at 1 MS/s, with the
+       regulator tails cut to 24 uA (clean-clone CI of commit c8f8545,
+       design failure 19).
 
 2 Own rows
 ==========
