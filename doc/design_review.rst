@@ -256,7 +256,11 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - lsb at five corners
      - Fixed. The minimum width is 321, 382, 242, 275 and 345 ps at tt, slow,
        fast, skew_fast and skew_slow, so 0.9 ns after the 0.4 ns stretch
-       lies well above it and the stretch stays.
+       lies well above it and the stretch stays. A 0.5 ns pulse converts
+       to code 14 with ``valid`` high at slow (convert deck, clean-clone CI
+       of commit c8f8545) and to code 11 at skew_slow (``TROPS_WIDTH_NS=0.5
+       signoff sim signoff/trops.toml conversion --corner skew_slow``,
+       commit 8117cf5).
    * - R30
      - Cycle counts re-derived for a faster clock overflow the logic's
        counters.

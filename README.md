@@ -51,7 +51,7 @@ The converter holds the wide delay cell, the short input gate and the regulated 
 | LSB of each mismatch sample (ps, own row) | 28 to 60 | 44.3 to 52.7 | – | – | – | – |
 | Spread of cells 2 to 8 in a mismatch sample (ps sigma, own row) | at most 3.5 | 3.33 to 5.74 (missed in eight samples) | – | – | – | – |
 
-The transfer at tt reads mean codes of 12.25, 60, 107.5, 155 and 202 for 0.5, 2.75, 5, 7.25 and 9.5 ns, 47.4 ps a code. The full-scale and shortest codes of the convert deck are 203 and 12 at tt, 187 and 14 at slow and 290 and 17 at fast. The quiet 4 ns codes are 86, 81, 122, 100 and 76 at tt, slow, fast, skew_fast and skew_slow, and every aggressor phase reads the quiet code. Figures that no row judges miss their budgets in the plan: the gate changes a pulse's width by up to +4.17, +3.97 and +1.01 ps a pass at tt, slow and fast, worst of the widths from the cells' minimum width to 9.9 ns (budget 2 ps), and the reference drifts under the cells' charge, so that the last pulse of a full-scale train shrinks 4.0 to 12.5% more than the first (budget 0.5%). The own row of over-range pulses is met at tt (`signoff sim benches/recorded.toml overrange --corner tt`, 0 misses, doc/design_review.rst section 2), and the quarter-LSB steps have not been run on this converter. DNL, INL with mismatch, model agreement, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`.
+The transfer at tt reads mean codes of 12.25, 60, 107.5, 155 and 202 for 0.5, 2.75, 5, 7.25 and 9.5 ns, 47.4 ps a code. The full-scale and shortest codes of the convert deck are 203 and 12 at tt, 187 and 14 at slow and 290 and 17 at fast. A single 0.5 ns conversion at skew_slow reads code 11 with `valid` high (conversion bench, commit 8117cf5). The quiet 4 ns codes are 86, 81, 122, 100 and 76 at tt, slow, fast, skew_fast and skew_slow, and every aggressor phase reads the quiet code. Figures that no row judges miss their budgets in the plan: the gate changes a pulse's width by up to +4.17, +3.97 and +1.01 ps a pass at tt, slow and fast, worst of the widths from the cells' minimum width to 9.9 ns (budget 2 ps), and the reference drifts under the cells' charge, so that the last pulse of a full-scale train shrinks 4.0 to 12.5% more than the first (budget 0.5%). The own row of over-range pulses is met at tt (`signoff sim benches/recorded.toml overrange --corner tt`, 0 misses, doc/design_review.rst section 2), and the quarter-LSB steps have not been run on this converter. DNL, INL with mismatch, model agreement, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`.
 
 ## 3 Use
 
