@@ -7,8 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists rtl check unit conversion signoff steprecord laptrace framecost crossings recorded clean
-all: netlists rtl
+.PHONY: all netlists layout rtl check unit conversion signoff steprecord laptrace framecost crossings recorded clean
+all: netlists layout rtl
 
 include rtl/rtl.mk
 
@@ -27,8 +27,25 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Layout of line A
+# ------------------------------------------------------------------------------
+# Magic runs in an emptied folder, because a generated device cell left there
+# by an earlier run would be read in place of the one that the script makes.
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/trops_line_a.gds
+
+build/layout/trops_line_a.gds: layout/trops_line_a.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/trops_line_a.tcl \
+	    < /dev/null > trops_line_a.log 2>&1 || { cat trops_line_a.log; exit 1; }
+	@grep -q '^line A written$$' build/layout/trops_line_a.log || { cat build/layout/trops_line_a.log; rm -f $@; echo "layout of line A failed"; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
+# Both configurations run even when the first fails, so that CI reports both.
 
 WIDTH ?= 4
 
@@ -45,7 +62,8 @@ conversion: all
 	TROPS_WIDTH_NS=$(WIDTH) signoff sim signoff/trops.toml conversion --corner tt --out build/conversion
 
 signoff: all
-	signoff run signoff/trops.toml
+	signoff run signoff/trops_line_a.toml; line=$$?; signoff run signoff/trops.toml; core=$$?; \
+	    [ $$line -eq 0 ] && [ $$core -eq 0 ]
 
 # ------------------------------------------------------------------------------
 # Recorded runs, outside CI (doc/step_record.rst, doc/cpu_budget.rst, doc/crossings.rst)
@@ -76,7 +94,8 @@ recorded: all
 	signoff sim benches/recorded.toml boundary overrange --corner $(CORNERS) --out build/recorded -j 3
 
 check: all unit build/tests/logic_cosim_smoke.log
-	signoff run signoff/trops.toml
+	signoff run signoff/trops_line_a.toml; line=$$?; signoff run signoff/trops.toml; core=$$?; \
+	    [ $$line -eq 0 ] && [ $$core -eq 0 ]
 
 clean:
 	rm -rf build

@@ -21,17 +21,4 @@ xc6 a5 a6  d6 vrefh vrefl vdda vss trops_cell
 xc7 a6 a7  d7 vrefh vrefl vdda vss trops_cell
 xc8 a7 out d8 vrefh vrefl vdda vss trops_cell
 
-* estimated wire loads
-* Cell to cell is one pitch of metal 1, about 10 um. The reference rails run
-* the length of the row on metal 2.
-cw_a1 a1 vss 1.5f
-cw_a2 a2 vss 1.5f
-cw_a3 a3 vss 1.5f
-cw_a4 a4 vss 1.5f
-cw_a5 a5 vss 1.5f
-cw_a6 a6 vss 1.5f
-cw_a7 a7 vss 1.5f
-cw_vrefh vrefh vss 12f
-cw_vrefl vrefl vss 12f
-
 .ends trops_line_a
