@@ -36,11 +36,14 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/trops_line_a.gds
 
-build/layout/trops_line_a.gds: layout/trops_line_a.tcl
+build/layout/trops_line_a.gds: layout/trops_line_a.tcl layout/extract.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/trops_line_a.tcl \
 	    < /dev/null > trops_line_a.log 2>&1 || { cat trops_line_a.log; exit 1; }
 	@grep -q '^line A written$$' build/layout/trops_line_a.log || { cat build/layout/trops_line_a.log; rm -f $@; echo "layout of line A failed"; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl \
+	    < /dev/null > extract.log 2>&1 || { cat extract.log; rm -f ../../$@; exit 1; }
+	@grep -q '^line A extracted$$' build/layout/extract.log || { cat build/layout/extract.log; rm -f $@; echo "extraction of line A failed"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

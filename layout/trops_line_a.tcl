@@ -824,10 +824,12 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# Port in the schematic's order, so that the extracted subcircuit keeps it
 proc pin {name layer x0 y0 x1 y1} {
+    set order {in out d1 d2 d3 d4 d5 d6 d7 d8 vrefh vrefl vdda vss}
     rect $layer $x0 $y0 $x1 $y1
     label $name FreeSans 0.2 0 0 0 c $layer
-    port make
+    port make [expr {[lsearch $order $name] + 1}]
 }
 
 # Port rectangle {x0 y0 x1 y1} of a block, read from its label
@@ -910,7 +912,8 @@ for {set index 0} {$index < 10} {incr index} {
 # ------------------------------------------------------------------------------
 # Signal path
 # ------------------------------------------------------------------------------
-# Cell k's out drives cell k+1's in on one straight metal2 jumper. Both
+# Cell k's out drives cell k+1's in on one straight metal2 jumper, labelled
+# with the schematic's net name so that benches can probe it. Both
 # dummies have their input strapped down to a via1 on the vss rail, and their
 # output and tap left open.
 
@@ -918,6 +921,7 @@ for {set index 1} {$index < 8} {incr index} {
     lassign $cell_port(out) x0 y0
     lassign $cell_port(in) - - x1 y1
     rect metal2 [expr {[cell_x $index] + $x0}] $y0 [expr {[cell_x [expr {$index + 1}]] + $x1}] $y1
+    label a$index FreeSans 0.2 0 0 0 c metal2
 }
 
 foreach index {0 9} {
@@ -1056,5 +1060,6 @@ foreach net {vss vdda vrefh vrefl} {
 select top cell
 save trops_line_a
 gds write trops_line_a.gds
+
 puts "line A written"
 quit -noprompt
