@@ -101,11 +101,14 @@ proc draw_cell {} {
     set units [units]
     units microns
 
+    # The devices take about 16 um, but the pitch stays at 26.4 um because the
+    # row must reach past the end of the decoupling strips below it. The
+    # output stage stays next to its pad and the dd bus takes the spare width.
     set pitch  26.4
-    set height 10.75
-    set ntop   3.465
-    set pbot   4.6
-    set bus    4.035
+    set height 24.5
+    set ntop   10.2
+    set pbot   11.335
+    set bus    10.77
     set band   {1.2 1.6}
 
     load trops_cell
@@ -128,68 +131,51 @@ proc draw_cell {} {
     cell_rect mcon   0.3 [expr {$height - 0.53}] [expr {$pitch - 0.3}] [expr {$height - 0.36}]
 
     # devices
-    # The stage nfets take 4 x 1.68 um (6.72 um, 0.3 % over) because the
-    # generator draws a 1.675 um finger 1.68 um wide anyway.
-    cell_fet MP1 pfet 0.58  $pbot 4    0.15 3
-    cell_fet MP2 pfet 2.58  $pbot 4    0.15 3
-    cell_fet MN1 nfet 0.58  [expr {$ntop - 1.25}] 1.25 0.15 4
-    cell_fet MN2 nfet 3.06  [expr {$ntop - 2}]    2    0.15 3
-    cell_fet MPF pfet 5.18  $pbot 4.5  0.15 4
-    cell_fet MNF nfet 5.18  [expr {$ntop - 2.25}] 2.25 0.15 8
-    cell_fet MPT pfet 9.58  $pbot 0.84 0.15 1 topc 0 botc 1
-    cell_fet MNT nfet 9.58  [expr {$ntop - 0.42}] 0.42 0.15 1 topc 1 botc 0
+    # The models are binned on the width of one finger, so every finger is
+    # drawn in the bin of its schematic device. MPF and MNF are each two
+    # single-finger 9 um devices side by side, because the generator
+    # alternates the gate contacts of multi-finger devices at L 0.15.
+    set pgate {topc 0 botc 1}
+    set ngate {topc 1 botc 0}
+    cell_fet MP1 pfet 0.9   $pbot                 12   0.15 1 {*}$pgate
+    cell_fet MP2 pfet 1.9   $pbot                 12   0.15 1 {*}$pgate
+    cell_fet MN1 nfet 0.9   [expr {$ntop - 5}]    5    0.15 1 {*}$ngate
+    cell_fet MN2 nfet 1.9   [expr {$ntop - 6}]    6    0.15 1 {*}$ngate
+    foreach k {0 1} {
+        set x [expr {3.0 + $k}]
+        cell_fet MPF$k pfet $x $pbot                9 0.15 1 {*}$pgate
+        cell_fet MNF$k nfet $x [expr {$ntop - 9}]   9 0.15 1 {*}$ngate
+    }
+    cell_fet MPT pfet 5.0   $pbot                 0.84 0.15 1 {*}$pgate
+    cell_fet MNT nfet 5.0   [expr {$ntop - 0.42}] 0.42 0.15 1 {*}$ngate
     set stages {A B C D}
     foreach stage $stages {
-        set x [expr {10.58 + 3.72 * [lsearch $stages $stage]}]
-        cell_fet MP$stage pfet $x $pbot 5 0.5 4 topc 0 botc 1
-        cell_fet MN$stage nfet $x [expr {$ntop - 1.68}] 1.68 0.5 4 topc 1 botc 0
+        set x [expr {6.0 + 2.14 * [lsearch $stages $stage]}]
+        cell_fet MP$stage pfet $x $pbot                10  0.5 2 {*}$pgate
+        cell_fet MN$stage nfet $x [expr {$ntop - 6.7}] 6.7 0.5 1 {*}$ngate
     }
-    cell_fet MPO pfet 25.46 $pbot 4.7 0.15 1 topc 0 botc 1
-    cell_fet MNO nfet 25.46 [expr {$ntop - 2.3}]  2.3  0.15 1 topc 1 botc 0
+    cell_fet MPO pfet 25.46 $pbot                 4.7  0.15 1 {*}$pgate
+    cell_fet MNO nfet 25.46 [expr {$ntop - 2.3}]  2.3  0.15 1 {*}$ngate
 
     # gate rows
-    # Multi-finger devices under 0.26 um alternate their gate contacts between
-    # the gap and the far edge (the generator's rule). An li column left of
-    # each group joins the far contacts back to the gap.
     set y0  [expr {$ntop + 0.19}]
     set y1  [expr {$pbot - 0.235}]
-    set xin 0.385
-    set xsx 4.985
+    set xin 0.55
+    set xsx [expr {[cell_edge MPF0 left] - 0.195}]
     set xdd [expr {[cell_edge MPO left] - 0.3}]
-
-    # in
-    set ytop [expr {[cell_edge MP1 top] + 0.235}]
-    cell_pads MP2 1 1 $ytop [expr {$ytop + 0.17}] [expr {$xin - 0.085}]
-    foreach name {MN1 MN2} {
-        set ybot [expr {[cell_edge $name bottom] - 0.36}]
-        cell_pads $name 0 2 $ybot [expr {$ybot + 0.17}] [expr {$xin - 0.085}]
-    }
-    cell_pads MP2 0 2 $y0 $y1 [expr {$xin - 0.085}]
-    cell_rect li [expr {$xin - 0.085}] [expr {[cell_edge MN2 bottom] - 0.36}] \
-        [expr {$xin + 0.085}] [expr {$ytop + 0.17}]
-
-    # sx
-    set ytop [expr {[cell_edge MPF top] + 0.235}]
-    set ybot [expr {[cell_edge MNF bottom] - 0.36}]
-    cell_pads MPF 1 3 $ytop [expr {$ytop + 0.17}] [expr {$xsx - 0.085}]
-    cell_pads MNF 0 6 $ybot [expr {$ybot + 0.17}] [expr {$xsx - 0.085}]
-    cell_rect li [expr {$xsx - 0.085}] $ybot [expr {$xsx + 0.085}] [expr {$ytop + 0.17}]
-    cell_pads MPA 0 3 $y0 $y1 [expr {$xsx - 0.085}]
-
-    # stage gates, each reached from the bus of the stage before
+    cell_pads MP2  0 0 $y0 $y1 [expr {$xin - 0.085}]
+    cell_pads MPA  0 1 $y0 $y1 [expr {$xsx - 0.085}]
     foreach stage {B C D} {
-        cell_pads MP$stage 0 3 $y0 $y1 [expr {[cell_edge MP$stage left] - 0.1}]
+        cell_pads MP$stage 0 1 $y0 $y1 [expr {[cell_edge MP$stage left] - 0.1}]
     }
-    cell_pads MPO 0 0 $y0 $y1 [expr {$xdd - 0.085}]
+    cell_pads MPO  0 0 $y0 $y1 [expr {$xdd - 0.085}]
 
     # drain buses in the gap
     set ybus0 [expr {$bus - 0.115}]
     set ybus1 [expr {$bus + 0.115}]
     foreach {from to} {MP2 MN2 MPA MNA MPB MNB MPC MNC MPD MND} {
-        foreach i {1 3} {
-            cell_stripe $from $i $ybus0 $pbot
-            cell_stripe $to   $i $ntop $ybus1
-        }
+        cell_stripe $from 1 $ybus0 $pbot
+        cell_stripe $to   1 $ntop $ybus1
     }
     cell_rect metal1 [expr {[cell_col MP2 1] - 0.115}] $ybus0 [expr {$xsx + 0.145}] $ybus1
     cell_mcon $xsx $bus
@@ -200,49 +186,57 @@ proc draw_cell {} {
 
     # sources to the rails
     set rail_p [expr {$height - 0.5}]
-    foreach {name columns} {MP1 {0 2} MPT 0 MPA {0 2 4} MPB {0 2 4} MPC {0 2 4} MPD {0 2 4} MPO 1} {
+    foreach {name columns} {MP1 0 MPT 0 MPA {0 2} MPB {0 2} MPC {0 2} MPD {0 2} MPO 1} {
         foreach i $columns {
             cell_stripe $name $i [cell_edge $name top] $rail_p
         }
     }
-    foreach {name columns} {MN1 {1 3} MNT 0 MNA {0 2 4} MNB {0 2 4} MNC {0 2 4} MND {0 2 4} MNO 1} {
+    foreach {name columns} {MN1 0 MNT 0 MNA 0 MNB 0 MNC 0 MND 0 MNO 1} {
         foreach i $columns {
             cell_stripe $name $i 0.5 [cell_edge $name bottom]
         }
     }
 
     # np, nn and the references
-    set ynp 7.5
-    set ynn 2.95
-    cell_vias MP1 {1 3} $ynp
-    cell_vias MP2 {0 2} $ynp
-    cell_vias MPF {0 2 4} $ynp
-    cell_vias MPF {1 3} 6.35
+    set ynp   [expr {$pbot + 4.5}]
+    set ynn   [expr {$ntop - 2.5}]
+    set yrefh 2.15
+    set yrefl [expr {$pbot + 6.5}]
+    foreach {name column} {MP1 1 MP2 0 MPF0 0 MPF1 1} {
+        cell_vias $name $column $ynp
+    }
+    foreach {name column} {MN1 1 MN2 0 MNF0 0 MNF1 1} {
+        cell_vias $name $column $ynn
+    }
+    cell_vias MPF0 1 $yrefl
+    cell_vias MPF1 0 $yrefl
+    cell_vias MNF0 1 $yrefh
+    cell_vias MNF1 0 $yrefh
     cell_rect metal2 [expr {[cell_col MP1 1] - 0.16}] [expr {$ynp - 0.16}] \
-        [expr {[cell_col MPF 4] + 0.16}] [expr {$ynp + 0.16}]
-    cell_vias MN1 {0 2 4} $ynn
-    cell_vias MN2 {0 2} $ynn
-    cell_vias MNF {0 2 4 6 8} $ynn
-    cell_vias MNF {1 3 5 7} 2.15
-    cell_rect metal2 [expr {[cell_col MN1 0] - 0.16}] [expr {$ynn - 0.16}] \
-        [expr {[cell_col MNF 8] + 0.16}] [expr {$ynn + 0.16}]
+        [expr {[cell_col MPF1 1] + 0.16}] [expr {$ynp + 0.16}]
+    cell_rect metal2 [expr {[cell_col MN1 1] - 0.16}] [expr {$ynn - 0.16}] \
+        [expr {[cell_col MNF1 1] + 0.16}] [expr {$ynn + 0.16}]
 
     # in, out and tap
-    cell_via1 0.55 1.4
-    cell_mcon $xin 1.4
+    # The input rises from its pad to the gap in metal1, because a li column
+    # of that length would add a few hundred ohms ahead of the input gates.
+    cell_via1 $xin 1.4
+    cell_rect metal1 [expr {$xin - 0.115}] 1.4 [expr {$xin + 0.115}] $bus
+    cell_mcon $xin $bus
     set xout [cell_col MPO 0]
     cell_rect metal1 [expr {$xout - 0.115}] 1.24 [expr {$xout + 0.115}] $pbot
     cell_via1 $xout 1.4
     set xtap [cell_col MPT 1]
-    cell_rect metal1 [expr {$xtap - 0.115}] $ntop [expr {$xtap + 0.115}] 9.36
-    cell_via1 $xtap 9.2
+    set ytap [expr {$height - 1.55}]
+    cell_rect metal1 [expr {$xtap - 0.115}] $ntop [expr {$xtap + 0.115}] [expr {$ytap + 0.16}]
+    cell_via1 $xtap $ytap
 
     # ports
     cell_port in    metal2 1 0.3 [lindex $band 0] 0.8 [lindex $band 1]
     cell_port out   metal2 2 [expr {$xout - 0.16}] [lindex $band 0] [expr {$pitch - 0.3}] [lindex $band 1]
-    cell_port tap   metal2 3 [expr {$xtap - 0.16}] 9.04 [expr {$xtap + 0.16}] $height
+    cell_port tap   metal2 3 [expr {$xtap - 0.16}] [expr {$ytap - 0.16}] [expr {$xtap + 0.16}] $height
     cell_port vrefh metal2 4 0 1.9 $pitch 2.4
-    cell_port vrefl metal2 5 0 6.1 $pitch 6.6
+    cell_port vrefl metal2 5 0 [expr {$yrefl - 0.25}] $pitch [expr {$yrefl + 0.25}]
     cell_port vdda  metal1 6 0 $top $pitch $height
     cell_port vss   metal1 7 0 0 $pitch 1.0
 
