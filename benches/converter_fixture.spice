@@ -74,3 +74,9 @@ aread [ready done valid ovf code8 code7 code6 code5 code4 code3 code2 code1 code
 * with rst_n still low. Released before that edge, rst_n left it unreset and
 * no conversion started.
 vrst rst_n_a 0 pwl(0 0 3.5n 0 3.6n {vdd})
+
+* The self-biased reference leaves the operating point ill-conditioned once
+* line A is extracted, and at fast the loop and convert decks found none.
+* These guesses near its outputs, about 0.43 and 0.68 of vdda over the
+* corners, only start the search.
+.nodeset v(xcore.vrefh)={0.43*vdda} v(xcore.vrefl)={0.68*vdda}

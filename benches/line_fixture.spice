@@ -37,3 +37,9 @@ xload lb_out load_out load_tap vrefh vrefl vdda vss trops_cell
 * flip-flop clear held low through the logic's buffer
 vclear clear_source 0 0
 xclear clear_source vss vss vdd vdd clear sky130_fd_sc_hd__buf_1
+
+* The self-biased reference leaves the operating point ill-conditioned once
+* line A is extracted, and at fast the loop and convert decks found none.
+* These guesses near its outputs, about 0.43 and 0.68 of vdda over the
+* corners, only start the search.
+.nodeset v(vrefh)={0.43*vdda} v(vrefl)={0.68*vdda}

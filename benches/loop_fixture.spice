@@ -62,3 +62,9 @@ cw_d15 d15 vss 4f
 cw_d16 d16 vss 4f
 cw_busy     busy     vss 2f
 cw_ovr      ovr      vss 2f
+
+* The self-biased reference leaves the operating point ill-conditioned once
+* line A is extracted, and at fast the loop and convert decks found none.
+* These guesses near its outputs, about 0.43 and 0.68 of vdda over the
+* corners, only start the search.
+.nodeset v(vrefh)={0.43*vdda} v(vrefl)={0.68*vdda}

@@ -94,6 +94,19 @@ echo "first_shrink_ps = $&first_ps"
 echo "load_drift_pct = $&load_drift_pct"
 echo "line_b_shrink_ps = $&line_b_ps"
 
+* Margins to the 28 to 60 ps limits. Line A is the drawn line where it has a
+* layout, line B is always the schematic with estimated wire loads.
+let lsb_margin_ps = lsb_ps - 28
+if 60 - lsb_ps < lsb_margin_ps
+  let lsb_margin_ps = 60 - lsb_ps
+end
+let line_b_margin_ps = line_b_ps - 28
+if 60 - line_b_ps < line_b_margin_ps
+  let line_b_margin_ps = 60 - line_b_ps
+end
+echo "lsb_margin_ps = $&lsb_margin_ps"
+echo "line_b_margin_ps = $&line_b_margin_ps"
+
 * ------------------------------------------------------------------------------
 * Minimum width
 * ------------------------------------------------------------------------------

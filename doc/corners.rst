@@ -32,7 +32,7 @@ MN1                           5                    pull-down against MNF
 MNF (feedback to ``vrefh``)   18                   holds ``nn`` at ``vrefh``
 MPF (feedback to ``vrefl``)   18                   holds ``np`` at ``vrefl``
 four slow stages              20 / 6.7, L 0.5      loop delay with little mismatch
-output inverter               4 / 2                sharp edges into the next cell
+output inverter               4.3 / 2.1            sharp edges into 7 fF of drawn wire
 tap buffer                    0.84 / 0.42          decides with the Schmitt output
 ============================  ===================  ====================================
 

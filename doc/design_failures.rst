@@ -350,3 +350,74 @@ frame converge, which shows again how little separates the outcomes. Both
 targets now run as command benches through ``signoff sim`` at tt, with the
 sign-off's models and start-up settings, and their frames are those of the
 transfer bench.
+
+21 LSB over its limit on the first drawn line
+=============================================
+
+The first drawn line A read an LSB of 61.5 ps at tt against 47.8 ps on the
+schematic (``signoff sim signoff/trops_line_a.toml lsb --corner tt``). Hand
+runs of the lsb deck's single pulse on the extracted netlist, each with one
+group of wiring capacitors removed, gave 58.0 ps with all of them and
+47.7 ps without those of the cell-to-cell nets, while the cells' inner
+nets moved it by 1.4 ps at most. Each cell-to-cell net carried 8.3 fF of
+drawn wire, where the schematic's estimate was 1.5 fF, and the Schmitt
+input's edge, which sets the shrink, slowed with it.
+
+Fix: the output inverter that drives the net was resized (4 / 2 um to
+4.3 / 2.1 um once the cell of failure 22 was drawn, whose nets carry
+7.0 fF), and line B's estimated loads take the extracted 7.0 fF. Scaling
+the output inverter by 1.25 had moved the single-pulse shrink from 58.0 to
+45.3 ps in the same hand runs.
+
+22 Fingers in other model bins than the schematic's devices
+===========================================================
+
+With the output inverter of failure 21 the drawn line read 49.2, 48.4,
+47.0, 34.0 and 69.1 ps at tt, slow, fast, skew_fast and skew_slow, against
+a line B of 44.5, 50.8, 29.5, 37.8 and 53.0 ps in the same runs. The cell
+had been drawn with narrow fingers (MN1 4 x 1.25, MNF 8 x 2.25, MP1 and
+MP2 3 x 4 um), and the kit's models are binned on the width of one finger,
+while the circuit was sized on single devices. Hand runs at fast with the
+fingers merged back into single devices gave 26.0 ps instead of 41.3 ps
+(wiring removed in both), and merging only the Schmitt's input devices
+moved the shrink from 47.1 to 19.8 ps.
+
+Fix: every finger lies in the bin of its schematic device (doc/layout.rst
+section 2), and the output inverter was sized again on that cell. The
+extracted LSB is now 32.8 to 54.9 ps over the five corners.
+
+23 Open input and output with a clean DRC, and lost resistors
+=============================================================
+
+The via2 and via3 that lift line A's input and output to metal4 were
+drawn as 0.28 um boxes. Magic draws no cut in a contact box under the
+contact's minimum size, and its DRC does not flag it, so both nets were
+open while DRC passed. LVS found them. The vias are now 0.4 um.
+
+Extracting the line in the session that drew it gave no resistor, because
+the generated resistor cells then carried no device, and sign-off refused
+the netlist. The extraction runs in a second Magic that reads the GDS.
+
+Simulating every finger as its own device made the lsb deck take 19 CPU
+minutes a corner against 6.4 on the schematic. The extraction merges the
+fingers of a device into one instance with ``nf``, which takes 6.8 CPU
+minutes and reads within 1.3% of the finger-by-finger netlist at tt and
+fast.
+
+24 No operating point at fast with the extracted line
+=====================================================
+
+With line A extracted, the loop deck and the convert deck found no
+operating point at fast: gmin stepping, source stepping and the transient
+fallback all failed, while the same decks converged at the other corners
+and on the schematic. Short runs of each deck's first 0.3 ns at the five
+corners (hand runs through ``signoff sim`` with the decks cut after their
+first step) showed the loop, lsb, lsb_supply and mismatch decks converging
+and the convert deck failing at fast alone. No net of the extraction is
+left without a DC path.
+
+Fix: every fixture that holds the reference sets ``.nodeset`` guesses near
+``vrefh`` and ``vrefl`` (0.43 and 0.68 of ``vdda``), and the whole-converter
+decks add a 10 Gohm shunt to their KLU setting. The convert deck's first
+step then converged at all five corners, and the loop deck at fast ran on
+through the transient fallback. A 10 Gohm shunt draws 0.19 nA at 1.9 V.

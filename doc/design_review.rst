@@ -286,6 +286,11 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - Improved. The ratio of the largest to the smallest corner fell from 1.78
        to 1.67, fast rose from 29.9 to 32.8 ps, and lsb_temp reads 5.21%
        at tt (met, the 3% stretch row is missed). Not yet run at 2.5 ps.
+       The drawn line first read 61.5 ps at tt and, with narrow fingers,
+       69.1 ps at skew_slow (design failures 21 and 22). With every finger
+       in its schematic bin and the output inverter at 4.3 / 2.1 um the
+       extracted line reads 32.8 to 54.9 ps, 4.8 ps from a limit at fast
+       and 5.1 ps at skew_slow (doc/layout.rst section 5).
    * - R33
      - A faster clock alone does not bring CI to 200 CPU minutes.
      - high

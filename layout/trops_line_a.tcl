@@ -154,8 +154,8 @@ proc draw_cell {} {
         cell_fet MP$stage pfet $x $pbot                10  0.5 2 {*}$pgate
         cell_fet MN$stage nfet $x [expr {$ntop - 6.7}] 6.7 0.5 1 {*}$ngate
     }
-    cell_fet MPO pfet 25.46 $pbot                 4.7  0.15 1 {*}$pgate
-    cell_fet MNO nfet 25.46 [expr {$ntop - 2.3}]  2.3  0.15 1 {*}$ngate
+    cell_fet MPO pfet 25.46 $pbot                 4.3  0.15 1 {*}$pgate
+    cell_fet MNO nfet 25.46 [expr {$ntop - 2.1}]  2.1  0.15 1 {*}$ngate
 
     # gate rows
     set y0  [expr {$ntop + 0.19}]

@@ -19,14 +19,14 @@ xc15 b14 b15 d15 vrefh vrefl vdda vss trops_cell
 xc16 b15 out d16 vrefh vrefl vdda vss trops_cell
 
 * estimated wire loads
-* Cell to cell is 8.3 fF, as extracted between the drawn cells of line A.
-cw_b9  b9  vss 8.3f
-cw_b10 b10 vss 8.3f
-cw_b11 b11 vss 8.3f
-cw_b12 b12 vss 8.3f
-cw_b13 b13 vss 8.3f
-cw_b14 b14 vss 8.3f
-cw_b15 b15 vss 8.3f
+* Cell to cell is 7.0 fF, as extracted between the drawn cells of line A.
+cw_b9  b9  vss 7.0f
+cw_b10 b10 vss 7.0f
+cw_b11 b11 vss 7.0f
+cw_b12 b12 vss 7.0f
+cw_b13 b13 vss 7.0f
+cw_b14 b14 vss 7.0f
+cw_b15 b15 vss 7.0f
 cw_vrefh vrefh vss 12f
 cw_vrefl vrefl vss 12f
 

@@ -7,7 +7,7 @@ E {}
 T {trops_cell.sch  pulse-shrinking delay cell} -200 -420 0 0 0.4 0.4 {}
 T {W 20 / 6.7 L 0.5: four large, slow stages carry the loop delay with little mismatch} 160 -130 0 0 0.2 0.2 {}
 T {W / L ratio 3: rise and fall balanced at L 0.5} 160 110 0 0 0.2 0.2 {}
-T {W 4.7 / 2.3 at L 0.15: sharp edges into the next Schmitt input and its 8 fF of drawn wire} 960 110 0 0 0.2 0.2 {}
+T {W 4.3 / 2.1 at L 0.15: sharp edges into the next Schmitt input and its 7 fF of drawn wire} 960 110 0 0 0.2 0.2 {}
 T {W 0.84 / 0.42: tap buffer, decides with the Schmitt output} 240 -300 0 0 0.2 0.2 {}
 C {trops_schmitt.sym} 0 0 0 0 {name=X1}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l1 lab=in}
@@ -36,12 +36,12 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=l19 lab=db}
 C {devices/lab_pin.sym} 380 60 0 0 {name=l20 lab=da}
 C {devices/lab_pin.sym} 420 90 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l22 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=MPO L=0.15 W=4.7 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=MPO L=0.15 W=4.3 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -90 0 1 {name=l23 lab=vdda}
 C {devices/lab_pin.sym} 980 -60 0 0 {name=l24 lab=dd}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l25 lab=out}
 C {devices/lab_pin.sym} 1020 -60 0 1 {name=l26 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=MNO L=0.15 W=2.3 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 60 0 0 {name=MNO L=0.15 W=2.1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l27 lab=out}
 C {devices/lab_pin.sym} 980 60 0 0 {name=l28 lab=dd}
 C {devices/lab_pin.sym} 1020 90 0 1 {name=l29 lab=vss}

@@ -1,0 +1,145 @@
+=====================================
+Line A and its reference as drawn
+=====================================
+
+Line A is drawn in Magic by layout/trops_line_a.tcl, which places the kit's
+generated devices and wires them, and extracted by layout/extract.tcl.
+``make layout`` runs both and leaves build/layout/trops_line_a.gds and the
+extracted netlist build/layout/trops_line_a.spice. Neither is committed. The
+block is 353.2 x 119.3 um (42 121 um2). Every deck that simulates line A,
+in both sign-off configurations, simulates the extraction in place of
+spice/trops_line_a.spice, whose estimated wire loads were removed. Line B is
+still the schematic.
+
+1 Floor plan
+============
+
+The reference sits at the input end. Ten copies of the delay cell follow it
+in one row at a pitch of 26.4 um and one orientation, a dummy at each end
+and cells 1 to 8 between them, so that every active cell has a cell on
+either side. Four metal3 tracks between the reference and the first dummy
+join the reference's pads to the row's rails. The two decoupling strips of
+eleven 30 um MIM squares each (``vrefh`` and ``vrefl`` to ``vdda``) lie
+under the reference and the row, and join the rails at the output end, so
+that the reference and the MIMs feed the rails from opposite ends.
+
+The table below lists the nets of the row.
+
+==============  =============================================================
+Net             Drawn as
+==============  =============================================================
+in, out         metal2 pads of cells 1 and 8, rising on metal4 to the top edge
+a1 to a7        one straight metal2 jumper from a cell's output to the next
+                cell's input, labelled with the schematic's name
+d1 to d8        metal2 taps, each carried 4 um straight up to the top edge of
+                the row, so that the eight tap wires are equal
+vrefh, vrefl    metal2 rails through every cell, with metal3 straps over the
+                row tied down in the middle of each cell
+vdda, vss       metal1 rails through every cell, ``vdda`` with a metal3 strap
+dummy inputs    strapped down to the ``vss`` rail; outputs and taps open
+==============  =============================================================
+
+2 Delay cell
+============
+
+The kit's models are binned on the width of one finger, and the circuit was
+sized on single devices, so each device is drawn with fingers that fall in
+the bin of its schematic device (design failure 22). The cell is 26.4 x
+24.5 um, the pfets on one row over the nfets, with the gate contacts and
+the drain buses in the gap between the rows. The table below lists its
+devices.
+
+==============  ===========  ================  =================
+Device          L (um)       Fingers x W (um)  Schematic W (um)
+==============  ===========  ================  =================
+MP1, MP2        0.15         1 x 12            12
+MPF             0.15         2 x 9             18
+MN1             0.15         1 x 5             5
+MN2             0.15         1 x 6             6
+MNF             0.15         2 x 9             18
+MPA to MPD      0.5          2 x 10            20
+MNA to MND      0.5          1 x 6.7           6.7
+MPO, MNO        0.15         1 x 4.3, 1 x 2.1  4.3, 2.1
+MPT, MNT        0.15         1 x 0.84, 0.42    0.84, 0.42
+==============  ===========  ================  =================
+
+The output inverter was 4 / 2 um on the schematic. It drives the 7.0 fF that
+the extraction gives each cell-to-cell net, where the schematic carried an
+estimate of 1.5 fF, and it was resized with the extracted line (section 5).
+Line B's estimated loads follow the same extraction.
+
+3 Reference
+===========
+
+The reference is 72.0 x 51.3 um: three NMOS rows and one PMOS row of
+generated devices, each in its own guard ring, with metal2 tracks over the
+fingers to metal1 bus lines on its east side. ``XCG``, ``XCOH`` and
+``XCOL`` sit over the transistors. Only ``vss`` taps the substrate.
+
+The ratioed devices that set ``vrefh`` and ``vrefl`` are split and
+interleaved as listed below.
+
+==================  ==========================================================
+Devices             Arrangement
+==================  ==========================================================
+MT1, MT2 (1 : 8)    nine W 10 fingers in one row, four of MT2, MT1, four of
+                    MT2, with a shorted dummy at each end
+MA                  two W 8.5 halves at the two ends of that row, centred on
+                    MT1
+RA, RP              six 12.1 um and two 12.35 um segments alternated as
+                    D A A P A A P A A D in one array, dummy strips at the ends
+MAH1, MAH2          interdigitated ABBA, as are MAL1 and MAL2, the loads
+                    MAH3, MAH4 and MAL3, MAL4, and the mirror MP1, MP2
+==================  ==========================================================
+
+With its layout the reference gives ``vrefh`` and ``vrefl`` within 8.3 mV
+of the schematic's at tt, slow, fast and skew_slow (hand runs of the
+reference and line A at rest, 20 us).
+
+4 Checks
+========
+
+DRC has no error in the kit's KLayout deck and in Magic's full rules, and
+LVS matches 235 devices and 14 ports against spice/trops_line_a.spice with
+its cells and reference (``signoff run signoff/trops_line_a.toml``).
+Magic's contact types draw no cut where the box is under the contact's
+minimum size, so a 0.28 um via2 and via3 left the input and output open
+with DRC clean; LVS found it and the vias are 0.4 um. The planted fault
+open_jumper stops the jumper loop one cell early and must fail LVS.
+
+5 Extraction
+============
+
+layout/extract.tcl reads the GDS in a fresh Magic, extracts capacitance
+only, and merges the fingers of each device into one instance that keeps
+``nf``. ngspice bins on W/nf (an nfet of W 10 nf 2 carries the current of
+two W 5 devices within 0.1%, where one W 10 device differs by 0.8%), and the
+kit's mismatch scales with the total width, so the merged device simulates
+as its fingers do. The merge was checked against sign-off's own extraction
+of every finger on the earlier cell: 48.57 against 49.20 ps at tt and 47.46
+against 46.96 ps at fast. The lsb deck takes 6.8 CPU minutes a corner with
+the merged fingers, against 19 with every finger and 6.4 on the schematic.
+Extracting in the drawing session itself lost the two resistors, whose
+generated cells then carried no device, which is why the extraction runs
+in a second Magic.
+
+The table below gives the LSB of the extracted line A at each corner beside
+line B's shrink in the same run, which is the schematic with the extracted
+cell-to-cell load as its estimate, and their margins to 28 and 60 ps.
+
+==========  ==================  ============  ==================  ============
+Corner      Line A drawn (ps)   Margin (ps)   Line B schematic    Margin (ps)
+==========  ==================  ============  ==================  ============
+tt          47.36               12.64         47.86               12.14
+slow        48.86               11.14         55.43               4.57
+fast        32.80               4.80          33.15               5.15
+skew_fast   38.86               10.86         43.00               15.00
+skew_slow   54.93               5.07          55.52               4.48
+==========  ==================  ============  ==================  ============
+
+The figures come from ``signoff sim signoff/trops_line_a.toml lsb --corner
+tt,slow,fast,skew_fast,skew_slow`` on the cell of section 2 (hand run before
+the CI of this layout). The deck prints both margins as ``lsb_margin_ps``
+and ``line_b_margin_ps``. The first drawn line read 61.5 ps at tt (design
+failure 21), and the line with narrow fingers 69.1 ps at skew_slow and
+47.0 ps at fast, where line B read 29.5 ps (design failure 22).

@@ -53,6 +53,13 @@ The converter holds the wide delay cell, the short input gate and the regulated 
 
 The transfer at tt reads mean codes of 12.25, 60, 107.5, 155 and 202 for 0.5, 2.75, 5, 7.25 and 9.5 ns, 47.4 ps a code. The full-scale and shortest codes of the convert deck are 203 and 12 at tt, 187 and 14 at slow and 290 and 17 at fast. A single 0.5 ns conversion at skew_slow reads code 11 with `valid` high (conversion bench, commit 8117cf5). The quiet 4 ns codes are 86, 81, 122, 100 and 76 at tt, slow, fast, skew_fast and skew_slow, and every aggressor phase reads the quiet code. Figures that no row judges miss their budgets in the plan: the gate changes a pulse's width by up to +4.17, +3.97 and +1.01 ps a pass at tt, slow and fast, worst of the widths from the cells' minimum width to 9.9 ns (budget 2 ps), and the reference drifts under the cells' charge, so that the last pulse of a full-scale train shrinks 4.0 to 12.5% more than the first (budget 0.5%). The own row of over-range pulses is met at tt (`signoff sim benches/recorded.toml overrange --corner tt`, 0 misses, doc/design_review.rst section 2), and the quarter-LSB steps have not been run on this converter. DNL, INL with mismatch, model agreement, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`.
 
+Line A with its reference is drawn in Magic (doc/layout.rst), clean in DRC and matched in LVS, and every deck that simulates line A simulates its capacitance extraction. The table below gives the LSB of the extracted line beside line B, the schematic with the extracted cell-to-cell load as its estimate, in the same runs (`signoff sim signoff/trops_line_a.toml lsb` at the five corners, before the CI of the layout). The first drawn line missed the LSB row, and the cell was redrawn and its output inverter resized (design failures 21 and 22), so the schematic figures above belong to the earlier cell.
+
+| LSB (ps), limit 28 to 60 | tt | slow | fast | skew_fast | skew_slow |
+|---|---|---|---|---|---|
+| Line A, extracted | 47.36 | 48.86 | 32.80 | 38.86 | 54.93 |
+| Line B, schematic | 47.86 | 55.43 | 33.15 | 43.00 | 55.52 |
+
 ## 3 Use
 
 One conversion at typical (tt, 1.8 V, 27 C) prints its code. It runs through `signoff sim` as the command bench `conversion`, which no row uses:
@@ -63,7 +70,9 @@ The tests, the unit tests of the measurement scripts, the logic smoke test and t
 
     make check
 
-`make check` ends with `signoff run signoff/trops.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row that is not met yet and every part that is not built yet.
+`make layout` draws line A into build/layout/trops_line_a.gds and extracts it into build/layout/trops_line_a.spice, which the decks simulate.
+
+`make check` ends with `signoff run signoff/trops_line_a.toml` (the drawn line: DRC, LVS and the LSB row on its extraction) and `signoff run signoff/trops.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row that is not met yet and every part that is not built yet.
 
 Five targets make the recorded runs that CI does not repeat. Each takes from minutes to a few hours on 8 cores.
 
@@ -85,6 +94,7 @@ The project needs the tools below. `.ci/run` installs the Debian packages where 
 | ngspice 45 with d_cosim and Icarus (`ivlng`) | every simulation, with the logic in d_cosim |
 | Icarus Verilog | builds `trops_logic` for d_cosim |
 | xschem | netlists the leaf schematics |
+| Magic | draws and extracts line A with the kit's device generators |
 | sky130A under `PDK_ROOT` | device models and sky130_fd_sc_hd SPICE |
 | Python 3 (standard library only) | command benches and their unit tests |
 
@@ -94,6 +104,7 @@ The project needs the tools below. `.ci/run` installs the Debian packages where 
 |---|---|
 | xschem/ | leaf schematics and symbols |
 | spice/ | lines, flip-flops, core and decoupling |
+| layout/ | Magic scripts that draw and extract line A |
 | rtl/ | trops_logic |
 | benches/ | ngspice decks, command benches and the conversion readout |
 | signoff/ | sign-off configuration, locked limits, pending list |
