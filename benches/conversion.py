@@ -18,9 +18,9 @@ STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # steprecord, doc/step_record.rst) runs a deck at its step limit and at half
 # of it. SIGNOFF_STEP_LIMIT, which signoff sim --at step_limit=... sets,
 # replaces the limit there. At 100 ps the Icarus shim reported a time
-# reversal. The 10 Gohm shunt lets the operating point of the extracted line
-# converge at fast, where it failed without one (design failure 24).
-STEP_OPTIONS = "option klu\noption rshunt=1e10"
+# reversal. The 1 Gohm shunt and the gmin of 1e-10 S let the operating point
+# of the extracted line converge at fast and skew_fast (design failure 24).
+STEP_OPTIONS = "option klu\noption rshunt=1e9\noption gmin=1e-10"
 STEP_LIMIT = "5p"
 STEP_LIMIT_FORM = re.compile(r"^\d+(\.\d+)?[pn]$")
 

@@ -28,7 +28,8 @@ vpulse pulse_source 0 pwl(0 0 20n 0 20.1n {vdd} 29.5n {vdd} 29.6n 0
 .control
 set num_threads=1
 option klu
-option rshunt=1e10
+option rshunt=1e9
+option gmin=1e-10
 * The run ends when the second frame's done has fallen with valid high, since
 * nothing follows it. The second frame's start clears valid at 1.0075 us.
 stop when time > 1.01u when v(valid_a) > 0.5 when v(done_a) < 0.1

@@ -32,7 +32,7 @@ let index = 0
 * ------------------------------------------------------------------------------
 * One train length and period serve the three supplies, because the supply
 * moves the loop period by a few percent and the load by less. Each run lasts
-* 30% longer than line A needs at the corner's supply, for slower cells at 1.7 V.
+* twice as long as line A needs at the corner's supply, for slower cells at 1.7 V.
 
 alterparam period=100n
 reset
@@ -86,7 +86,7 @@ while index lt 3
   alterparam vdd = $supply
   alterparam vdda = $supply
   reset
-  let stop = 5e-9 + ($laps - 1)*$period + 4e-9 + 1.3*$cells_delay/2 + 1e-9
+  let stop = 5e-9 + ($laps - 1)*$period + 4e-9 + 2.0*$cells_delay/2 + 1e-9
   tran 10p $&stop 0 $&step_limit
   let last_in  = -1
   let last_mid = -1

@@ -156,6 +156,37 @@ taken from the times of their files, which add up to 322 minutes with
 about 11 simulations on the 8 cores. The build, the unit tests and the
 logic smoke test take well under a minute.
 
+The clean-clone ``.ci/run`` of commit c10b472 ran every deck that holds
+line A on its extraction, with the fingers of each device merged into one
+instance (doc/layout.rst section 5), and the drawn line's own configuration
+before the converter's. It printed 615.8 CPU minutes and 97 minutes 36
+seconds of wall time on 8 cores, of which the hand runs of design failure
+24 shared about 15 minutes. The convert deck at fast and the quiet
+supply-noise frame at skew_fast found no operating point, so their frames
+and the supply-noise frames that follow at skew_fast are missing from the
+total. The table below splits it in the same way as the one above.
+
+=================================  ==============  ===========
+Bench                              Corners         CPU minutes
+=================================  ==============  ===========
+transfer                           tt              149.6
+supply_noise                       four of five    144.4
+lsb_supply                         all five        93.8
+loop                               tt, slow, fast  44.9
+convert                            tt, slow        44.0
+lsb, converter's configuration     all five        39.9
+lsb, drawn line's configuration    all five        38.4
+lsb_temp                           tt              32.1
+mismatch                           tt              27.8
+ref_startup, flop_reset, faults    all five        1.0
+sum                                                615.8
+=================================  ==============  ===========
+
+The transfer frames took 149.6 CPU minutes against 131.0 on the schematic,
+and a supply-noise corner 33.2 to 42.9 against 29.3 to 41.3. The extracted
+line therefore adds about a seventh to a frame, and the lsb row now runs in
+both configurations.
+
 4 What remains over
 ===================
 

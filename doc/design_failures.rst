@@ -416,8 +416,21 @@ first step) showed the loop, lsb, lsb_supply and mismatch decks converging
 and the convert deck failing at fast alone. No net of the extraction is
 left without a DC path.
 
-Fix: every fixture that holds the reference sets ``.nodeset`` guesses near
+Every fixture that holds the reference sets ``.nodeset`` guesses near
 ``vrefh`` and ``vrefl`` (0.43 and 0.68 of ``vdda``), and the whole-converter
-decks add a 10 Gohm shunt to their KLU setting. The convert deck's first
-step then converged at all five corners, and the loop deck at fast ran on
-through the transient fallback. A 10 Gohm shunt draws 0.19 nA at 1.9 V.
+decks first added a 10 Gohm shunt to their KLU setting. The convert deck
+cut after its first 0.3 ns then converged at all five corners, and the
+loop deck at fast ran on through the transient fallback. In the clean-clone
+CI of commit c10b472 the whole convert deck at fast and the quiet
+supply-noise frame at skew_fast still found no operating point. Hand runs
+of those decks stopped after 0.05 ns, with their own stop time and step
+limit, show why the cut copy misled: with the 10 Gohm shunt the convert
+deck at fast failed with the deck's settings, with a 5 ps limit, with a
+0.3 ns stop time, and with 100 gmin and source steps or 2000 iterations.
+
+Fix: the whole-converter decks take the loop deck's 1 Gohm shunt and a gmin
+of 1e-10 S, which draw at most 2 nA a node. Stopped after 0.05 ns, the
+convert deck converged with them at tt, slow and fast and the quiet
+supply-noise frame at all five corners, at fast through the transient
+fallback (hand runs on the CI's decks of commit c10b472). The whole decks
+with this setting have not run through CI.

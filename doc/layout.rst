@@ -107,6 +107,14 @@ minimum size, so a 0.28 um via2 and via3 left the input and output open
 with DRC clean; LVS found it and the vias are 0.4 um. The planted fault
 open_jumper stops the jumper loop one cell early and must fail LVS.
 
+The configuration of the drawn line, signoff/trops_line_a.toml, holds the
+lsb row alone at the five corners. The lsb deck drives line A through a
+driver cell and loads it with line B and the flip-flops, which are not
+drawn, so that configuration judges the row on their schematics and the
+row stands in the pending list although the extracted line meets it. The
+converter's own configuration simulates the same extraction in every deck
+that holds line A.
+
 5 Extraction
 ============
 
@@ -138,8 +146,9 @@ skew_slow   54.93               5.07          55.52               4.48
 ==========  ==================  ============  ==================  ============
 
 The figures come from ``signoff sim signoff/trops_line_a.toml lsb --corner
-tt,slow,fast,skew_fast,skew_slow`` on the cell of section 2 (hand run before
-the CI of this layout). The deck prints both margins as ``lsb_margin_ps``
+tt,slow,fast,skew_fast,skew_slow`` on the cell of section 2, and the
+clean-clone CI of commit c10b472 read them within 0.01 ps in
+signoff/trops_line_a.toml and within 0.1 ps in signoff/trops.toml. The deck prints both margins as ``lsb_margin_ps``
 and ``line_b_margin_ps``. The first drawn line read 61.5 ps at tt (design
 failure 21), and the line with narrow fingers 69.1 ps at skew_slow and
 47.0 ps at fast, where line B read 29.5 ps (design failure 22).

@@ -53,7 +53,7 @@ The converter holds the wide delay cell, the short input gate and the regulated 
 
 The transfer at tt reads mean codes of 12.25, 60, 107.5, 155 and 202 for 0.5, 2.75, 5, 7.25 and 9.5 ns, 47.4 ps a code. The full-scale and shortest codes of the convert deck are 203 and 12 at tt, 187 and 14 at slow and 290 and 17 at fast. A single 0.5 ns conversion at skew_slow reads code 11 with `valid` high (conversion bench, commit 8117cf5). The quiet 4 ns codes are 86, 81, 122, 100 and 76 at tt, slow, fast, skew_fast and skew_slow, and every aggressor phase reads the quiet code. Figures that no row judges miss their budgets in the plan: the gate changes a pulse's width by up to +4.17, +3.97 and +1.01 ps a pass at tt, slow and fast, worst of the widths from the cells' minimum width to 9.9 ns (budget 2 ps), and the reference drifts under the cells' charge, so that the last pulse of a full-scale train shrinks 4.0 to 12.5% more than the first (budget 0.5%). The own row of over-range pulses is met at tt (`signoff sim benches/recorded.toml overrange --corner tt`, 0 misses, doc/design_review.rst section 2), and the quarter-LSB steps have not been run on this converter. DNL, INL with mismatch, model agreement, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`.
 
-Line A with its reference is drawn in Magic (doc/layout.rst), clean in DRC and matched in LVS, and every deck that simulates line A simulates its capacitance extraction. The table below gives the LSB of the extracted line beside line B, the schematic with the extracted cell-to-cell load as its estimate, in the same runs (`signoff sim signoff/trops_line_a.toml lsb` at the five corners, before the CI of the layout). The first drawn line missed the LSB row, and the cell was redrawn and its output inverter resized (design failures 21 and 22), so the schematic figures above belong to the earlier cell.
+Line A with its reference is drawn in Magic (doc/layout.rst), clean in DRC and matched in LVS, and every deck that simulates line A simulates its capacitance extraction. The table below gives the LSB of the extracted line beside line B, the schematic with the extracted cell-to-cell load as its estimate, in the same runs (`signoff sim signoff/trops_line_a.toml lsb` at the five corners, and within 0.1 ps in the clean-clone CI of commit c10b472). The first drawn line missed the LSB row, and the cell was redrawn and its output inverter resized (design failures 21 and 22), so the schematic figures above belong to the earlier cell.
 
 | LSB (ps), limit 28 to 60 | tt | slow | fast | skew_fast | skew_slow |
 |---|---|---|---|---|---|
