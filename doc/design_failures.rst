@@ -434,3 +434,15 @@ convert deck converged with them at tt, slow and fast and the quiet
 supply-noise frame at all five corners, at fast through the transient
 fallback (hand runs on the CI's decks of commit c10b472). The whole decks
 with this setting have not run through CI.
+
+25 Supply-sensitivity run too short at skew_fast
+================================================
+
+In the clean-clone CI of commit c10b472 the lsb_supply deck at skew_fast
+gave no figure. At 1.7 V the last pulse of the train had not left line A
+when the run ended, because the run allowed line A 30% more delay than it
+has at the corner's own 1.9 V, and the extracted line at skew_fast slows by
+more. The run now allows twice that delay. At skew_fast it then reads
+48.77, 41.28 and 38.85 ps at 1.7, 1.8 and 1.9 V, 0.181 %/mV against the
+0.2 %/mV limit (``signoff sim signoff/trops.toml lsb_supply --corner
+skew_fast`` on commit 6879d5c).
