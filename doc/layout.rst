@@ -28,7 +28,7 @@ The table below lists the nets of the row.
 ==============  =============================================================
 Net             Drawn as
 ==============  =============================================================
-in, out         metal2 pads of cells 1 and 8, rising on metal4 to the top edge
+in, out         metal2 pads of cells 1 and 8, rising on metal4 to the top
 a1 to a7        one straight metal2 jumper from a cell's output to the next
                 cell's input, labelled with the schematic's name
 d1 to d8        metal2 taps, each carried 4 um straight up to the top edge of
