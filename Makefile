@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists layout rtl check unit conversion signoff steprecord laptrace framecost crossings recorded clean
+.PHONY: all netlists layout picture rtl check unit conversion signoff steprecord laptrace framecost crossings recorded clean
 all: netlists layout rtl
 
 include rtl/rtl.mk
@@ -36,14 +36,17 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/trops_line_a.gds
 
+# One Magic run draws both lines, and a fresh one extracts each.
 build/layout/trops_line_a.gds: layout/trops_line_a.tcl layout/extract.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/trops_line_a.tcl \
 	    < /dev/null > trops_line_a.log 2>&1 || { cat trops_line_a.log; exit 1; }
-	@grep -q '^line A written$$' build/layout/trops_line_a.log || { cat build/layout/trops_line_a.log; rm -f $@; echo "layout of line A failed"; exit 1; }
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl \
-	    < /dev/null > extract.log 2>&1 || { cat extract.log; rm -f ../../$@; exit 1; }
-	@grep -q '^line A extracted$$' build/layout/extract.log || { cat build/layout/extract.log; rm -f $@; echo "extraction of line A failed"; exit 1; }
+	@grep -q '^line B written$$' build/layout/trops_line_a.log || { cat build/layout/trops_line_a.log; rm -f $@; echo "layout of the lines failed"; exit 1; }
+	for line in trops_line_a trops_line_b; do \
+	    ( cd build/layout && LINE=$$line magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl \
+	        < /dev/null > $$line.extract.log 2>&1 ) || { cat build/layout/$$line.extract.log; rm -f $@; exit 1; }; \
+	    grep -q "^$$line extracted$$" build/layout/$$line.extract.log || { cat build/layout/$$line.extract.log; rm -f $@; echo "extraction of $$line failed"; exit 1; }; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -51,6 +54,13 @@ build/layout/trops_line_a.gds: layout/trops_line_a.tcl layout/extract.tcl
 # Both configurations run even when the first fails, so that CI reports both.
 
 WIDTH ?= 4
+
+# Picture of the drawn line for the README, with KLayout's Python module and
+# the kit's layer colours. CI does not run it; the PNG is committed.
+picture: layout
+	@test -n "$(PYTHON_EXE)" || { echo "make picture needs PYTHON_EXE, a Python with KLayout's module"; exit 1; }
+	$(PYTHON_EXE) layout/picture.py build/layout/trops_line_a.gds \
+	    $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/trops_line_a.png
 
 unit:
 	python3 -m unittest discover -s tests

@@ -446,3 +446,31 @@ more. The run now allows twice that delay. At skew_fast it then reads
 48.77, 41.28 and 38.85 ps at 1.7, 1.8 and 1.9 V, 0.181 %/mV against the
 0.2 %/mV limit (``signoff sim signoff/trops.toml lsb_supply --corner
 skew_fast`` on commit 6879d5c).
+
+26 The drawn line's own row judged on blocks that are not drawn
+===============================================================
+
+The analog configuration of the drawn line ran the converter's lsb deck,
+which drives line A through a driver cell and loads it with line B, the
+flip-flops and a load cell. None of those is drawn, so signoff judged the
+row on their schematics and it stood open in the clean-clone CI of commit
+c10b472, although the extracted line met it at every corner.
+
+A first own deck held line A alone, driven by a source with a cell's edges
+and loaded by capacitances equal to a flip-flop's input and a cell's input.
+It read 44.71 ps at tt against 47.36 ps in the converter's lsb deck (hand
+runs through ``signoff sim``, 2026-12-25), and 29.95 ps at fast against
+32.80. Two causes: the cell's input edge sets most of cell 1's shrink (60
+against 107 ps of rise moved the LSB by 2.9 ps), and line A's reference
+feeds line B's ten cells as well, whose feedback devices draw current from
+``vrefh`` and ``vrefl`` between pulses as well as during them, so a
+reference that feeds only line A sits elsewhere and drifts less in a train
+(4.7 against 6.7% at tt).
+
+Fix: line B is drawn with the same cell (doc/layout.rst section 1), and the
+deck holds both drawn lines with line A's reference feeding them as in the
+converter. The edges at line A's input, the flip-flops' input and a cell's
+input are measured at each corner by the line_a_loads deck on the
+converter's own extracted line and given as corner parameters. The deck
+then reads 1 to 2 ps under the converter's lsb deck (doc/layout.rst section
+5); that deck also hangs its driver and load cells on the reference.

@@ -1,15 +1,26 @@
 =====================================
-Line A and its reference as drawn
+Lines A and B as drawn
 =====================================
 
-Line A is drawn in Magic by layout/trops_line_a.tcl, which places the kit's
-generated devices and wires them, and extracted by layout/extract.tcl.
-``make layout`` runs both and leaves build/layout/trops_line_a.gds and the
-extracted netlist build/layout/trops_line_a.spice. Neither is committed. The
-block is 353.2 x 119.3 um (42 121 um2). Every deck that simulates line A,
-in both sign-off configurations, simulates the extraction in place of
-spice/trops_line_a.spice, whose estimated wire loads were removed. Line B is
-still the schematic.
+Line A with its reference, and line B, are drawn in Magic by
+layout/trops_line_a.tcl, which places the kit's generated devices and wires
+them, and extracted by layout/extract.tcl. ``make layout`` runs both and
+leaves build/layout/trops_line_a.gds, trops_line_b.gds and their extracted
+netlists trops_line_a.spice and trops_line_b.spice in build/layout. None of
+them is committed. Line A is 353.2 x 119.3 um (42 121 um2) and line B
+264.0 x 28.5 um (7 524 um2). Every deck that simulates a line, in both
+sign-off configurations, simulates its extraction in place of
+spice/trops_line_a.spice or trops_line_b.spice, whose estimated wire loads
+were removed. The two lines are drawn as separate blocks; the core that
+joins them, the gate and the flip-flops are not drawn.
+
+``make picture`` draws the GDS of line A into doc/trops_line_a.png with
+KLayout's Python module and the kit's layer colours (layout/picture.py);
+CI does not run it. The picture below shows the reference at the left, the
+row of ten cells to its right and the two decoupling strips under them.
+
+.. image:: trops_line_a.png
+   :width: 100%
 
 1 Floor plan
 ============
@@ -39,6 +50,14 @@ vdda, vss       metal1 rails through every cell, ``vdda`` with a metal3 strap
 dummy inputs    strapped down to the ``vss`` rail; outputs and taps open
 ==============  =============================================================
 
+Line B is the same row at the same pitch and orientation, with jumpers b9 to
+b15 and taps d9 to d16, the same straps, and no reference or decoupling of
+its own: its four rails are ports at its input end, where they meet line
+A's output end and carry line A's ``vrefh`` and ``vrefl``. The drawn line B
+gives 6.81 fF on each cell-to-cell net, where its schematic carried an
+estimate of 7.0 fF, and 81 and 94 fF on ``vrefh`` and ``vrefl`` against
+12 fF each (build/layout/trops_line_b.spice of make layout).
+
 2 Delay cell
 ============
 
@@ -66,7 +85,7 @@ MPT, MNT        0.15         1 x 0.84, 0.42    0.84, 0.42
 The output inverter was 4 / 2 um on the schematic. It drives the 7.0 fF that
 the extraction gives each cell-to-cell net, where the schematic carried an
 estimate of 1.5 fF, and it was resized with the extracted line (section 5).
-Line B's estimated loads follow the same extraction.
+Line B is drawn with the same cell (section 1).
 
 3 Reference
 ===========
@@ -100,20 +119,26 @@ reference and line A at rest, 20 us).
 ========
 
 DRC has no error in the kit's KLayout deck and in Magic's full rules, and
-LVS matches 235 devices and 14 ports against spice/trops_line_a.spice with
-its cells and reference (``signoff run signoff/trops_line_a.toml``).
-Magic's contact types draw no cut where the box is under the contact's
-minimum size, so a 0.28 um via2 and via3 left the input and output open
-with DRC clean; LVS found it and the vias are 0.4 um. The planted fault
-open_jumper stops the jumper loop one cell early and must fail LVS.
+LVS matches 235 devices and 14 ports of line A against
+spice/trops_line_a.spice with its cells and reference, and line B against
+spice/trops_line_b.spice (``signoff run signoff/trops_line_a.toml --only
+drc,lvs,pex``, 2026-12-25). Magic's contact types draw no cut where the box
+is under the contact's minimum size, so a 0.28 um via2 and via3 left the
+input and output open with DRC clean; LVS found it and the vias are 0.4 um.
+The planted fault open_jumper stops line A's jumper loop one cell early and
+must fail LVS.
 
-The configuration of the drawn line, signoff/trops_line_a.toml, holds the
-lsb row alone at the five corners. The lsb deck drives line A through a
-driver cell and loads it with line B and the flip-flops, which are not
-drawn, so that configuration judges the row on their schematics and the
-row stands in the pending list although the extracted line meets it. The
-converter's own configuration simulates the same extraction in every deck
-that holds line A.
+The configuration of the drawn lines, signoff/trops_line_a.toml, holds the
+lsb row alone at the five corners. Its deck, benches/lsb_drawn.sp, holds
+nothing but the two extracted lines, with line A's reference feeding both
+rows as in the converter, so that the row is judged on what is drawn
+(design failure 26). The blocks round them stand as their equivalents at
+each corner: a source with the edges that a cell's output stage gives line
+A's input, a flip-flop's input on each tap and a cell's input on line B's
+output, all measured by the line_a_loads deck on the converter's extracted
+line and typed into the corners of the configuration. The converter's own
+configuration simulates the same extractions with the real blocks round
+them in every deck that holds a line.
 
 5 Extraction
 ============

@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
-# trops_line_a.tcl  line A with its reference, drawn in Magic
+# trops_line_a.tcl  line A with its reference, and line B, drawn in Magic
 # ------------------------------------------------------------------------------
-# Run by make layout in an empty folder, which receives trops_line_a.gds.
+# Run by make layout in an empty folder, which receives trops_line_a.gds and
+# trops_line_b.gds.
 
 # ------------------------------------------------------------------------------
 # Cell drawing helpers
@@ -819,11 +820,11 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 # Port in the schematic's order, so that the extracted subcircuit keeps it
+set pin_order {in out d1 d2 d3 d4 d5 d6 d7 d8 vrefh vrefl vdda vss}
 proc pin {name layer x0 y0 x1 y1} {
-    set order {in out d1 d2 d3 d4 d5 d6 d7 d8 vrefh vrefl vdda vss}
     rect $layer $x0 $y0 $x1 $y1
     label $name FreeSans 0.2 0 0 0 c $layer
-    port make [expr {[lsearch $order $name] + 1}]
+    port make [expr {[lsearch $::pin_order $name] + 1}]
 }
 
 # Port rectangle {x0 y0 x1 y1} of a block, read from its label
@@ -1054,6 +1055,77 @@ foreach net {vss vdda vrefh vrefl} {
 select top cell
 save trops_line_a
 gds write trops_line_a.gds
-
 puts "line A written"
+
+# ------------------------------------------------------------------------------
+# Line B
+# ------------------------------------------------------------------------------
+# Line B is the same row of ten cells at the same pitch, jumpers b9 to b15
+# and taps d9 to d16, without a reference or decoupling of its own: its
+# rails enter as ports at its input end, where line A's output end meets it,
+# and carry line A's vrefh and vrefl. The row starts at x = 0.
+
+load trops_line_b -force
+set pin_order {in out d9 d10 d11 d12 d13 d14 d15 d16 vrefh vrefl vdda vss}
+set row_x   0.0
+set row_end [expr {10 * $pitch}]
+
+set names {xdummy_in xc9 xc10 xc11 xc12 xc13 xc14 xc15 xc16 xdummy_out}
+for {set index 0} {$index < 10} {incr index} {
+    getcell trops_cell child 0 0 parent [cell_x $index]um 0um
+    identify [lindex $names $index]
+}
+
+for {set index 1} {$index < 8} {incr index} {
+    lassign $cell_port(out) x0 y0
+    lassign $cell_port(in) - - x1 y1
+    rect metal2 [expr {[cell_x $index] + $x0}] $y0 [expr {[cell_x [expr {$index + 1}]] + $x1}] $y1
+    label b[expr {$index + 8}] FreeSans 0.2 0 0 0 c metal2
+}
+
+foreach index {0 9} {
+    set x [cell_x $index]
+    lassign $cell_port(in) x0 - x1 y1
+    rect metal2 [expr {$x + $x0}] 0.3 [expr {$x + $x1}] $y1
+    rect via1 [expr {$x + 0.42}] 0.47 [expr {$x + 0.68}] 0.73
+}
+
+for {set index 1} {$index <= 8} {incr index} {
+    lassign $cell_port(tap) x0 - x1
+    pin d[expr {$index + 8}] metal2 [expr {[cell_x $index] + $x0}] $height [expr {[cell_x $index] + $x1}] $top_edge
+}
+
+foreach {name index side} {in 1 1 out 8 -1} {
+    lassign $cell_port($name) x0 y0 x1 y1
+    set xc [expr {[cell_x $index] + ($x0 + $x1) / 2.0}]
+    set xv [expr {$xc + $side * 0.7}]
+    set yc [expr {($y0 + $y1) / 2.0}]
+    rect metal3 [expr {min($xc, $xv) - 0.3}] [expr {$yc - 0.2}] [expr {max($xc, $xv) + 0.3}] [expr {$yc + 0.2}]
+    rect via2   [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
+    rect via3   [expr {$xv - 0.2}] [expr {$yc - 0.2}] [expr {$xv + 0.2}] [expr {$yc + 0.2}]
+    rect metal4 [expr {$xv - 0.3}] [expr {$yc - 0.3}] [expr {$xv + 0.3}] $top_edge
+    pin $name metal4 [expr {$xv - 0.3}] [expr {$top_edge - 1.0}] [expr {$xv + 0.3}] $top_edge
+}
+
+# the same metal3 straps as line A's
+rect metal3 $row_x $h0 $row_end $h1
+rect metal3 $row_x $l0 $row_end $l1
+rect metal3 $row_x $d0 $row_end $d1
+for {set index 0} {$index < 10} {incr index} {
+    set xc [expr {[cell_x $index] + $pitch / 2.0}]
+    foreach {y0 y1} [list $h0 $h1 $l0 $l1] {
+        rect via2 [expr {$xc - 0.3}] [expr {$y0 + 0.11}] [expr {$xc + 0.3}] [expr {$y1 - 0.11}]
+    }
+    stack $xc [expr {($d0 + $d1) / 2.0}] 1 3
+}
+
+foreach net {vss vdda vrefh vrefl} {
+    lassign [band $cell_port($net)] y0 y1
+    pin $net [dict get $rail_layer $net] $row_x $y0 [expr {$row_x + 1.0}] $y1
+}
+
+select top cell
+save trops_line_b
+gds write trops_line_b.gds
+puts "line B written"
 quit -noprompt

@@ -1,6 +1,9 @@
 * ------------------------------------------------------------------------------
 * trops_line_b.spice  delay line B
 * ------------------------------------------------------------------------------
+* Line B is drawn beside line A (layout/trops_line_a.tcl), and the decks
+* simulate its extraction. This is the schematic that LVS compares it with,
+* so it carries no estimated wire loads.
 
 .subckt trops_line_b in out d9 d10 d11 d12 d13 d14 d15 d16 vrefh vrefl vdda vss
 
@@ -17,17 +20,5 @@ xc13 b12 b13 d13 vrefh vrefl vdda vss trops_cell
 xc14 b13 b14 d14 vrefh vrefl vdda vss trops_cell
 xc15 b14 b15 d15 vrefh vrefl vdda vss trops_cell
 xc16 b15 out d16 vrefh vrefl vdda vss trops_cell
-
-* estimated wire loads
-* Cell to cell is 7.0 fF, as extracted between the drawn cells of line A.
-cw_b9  b9  vss 7.0f
-cw_b10 b10 vss 7.0f
-cw_b11 b11 vss 7.0f
-cw_b12 b12 vss 7.0f
-cw_b13 b13 vss 7.0f
-cw_b14 b14 vss 7.0f
-cw_b15 b15 vss 7.0f
-cw_vrefh vrefh vss 12f
-cw_vrefl vrefl vss 12f
 
 .ends trops_line_b

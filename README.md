@@ -27,7 +27,7 @@ The blocks are listed in the table below.
 | trops_bias | xschem | self-biased PTAT core with start-up, process-tracking targets for `vrefh` (lvt NMOS follower) and `vrefl` (lvt PMOS diode), each copied by a regulator that sources and sinks, 20 pF to `vdda` on each |
 | trops_gate | xschem | 0.4 ns stretch, injection and busy latches, 112-stage delay on a filtered supply with copies of a cell's slow and output stages, over-range latch set also while the stretched pulse is injected |
 | trops_flop | xschem | flip-flop set and reset by identical one-shots on the rising edges of its two inputs |
-| trops_line_a, trops_line_b | SPICE | eight cells each with a dummy cell at each end, line A with the reference |
+| trops_line_a, trops_line_b | SPICE, Magic layout | eight cells each with a dummy cell at each end, line A with the reference; both drawn (doc/layout.rst) |
 | trops_flops, trops_core | SPICE | eight flip-flops, the whole analog core with its decoupling |
 | trops_logic | SystemVerilog | conversion control with its windows in nanoseconds (200 MHz bench clock), Gray-coded lap counter, Johnson decoder |
 
@@ -70,9 +70,9 @@ The tests, the unit tests of the measurement scripts, the logic smoke test and t
 
     make check
 
-`make layout` draws line A into build/layout/trops_line_a.gds and extracts it into build/layout/trops_line_a.spice, which the decks simulate.
+`make layout` draws line A and line B into build/layout/trops_line_a.gds and trops_line_b.gds and extracts them into build/layout/trops_line_a.spice and trops_line_b.spice, which the decks simulate. `make picture` draws doc/trops_line_a.png from the GDS with KLayout's Python module (`PYTHON_EXE`); CI does not run it.
 
-`make check` ends with `signoff run signoff/trops_line_a.toml` (the drawn line: DRC, LVS and the LSB row on its extraction) and `signoff run signoff/trops.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row that is not met yet and every part that is not built yet.
+`make check` ends with `signoff run signoff/trops_line_a.toml` (the drawn lines: DRC, LVS and the LSB row on their extraction) and `signoff run signoff/trops.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row that is not met yet and every part that is not built yet.
 
 Five targets make the recorded runs that CI does not repeat. Each takes from minutes to a few hours on 8 cores.
 
@@ -94,7 +94,8 @@ The project needs the tools below. `.ci/run` installs the Debian packages where 
 | ngspice 45 with d_cosim and Icarus (`ivlng`) | every simulation, with the logic in d_cosim |
 | Icarus Verilog | builds `trops_logic` for d_cosim |
 | xschem | netlists the leaf schematics |
-| Magic | draws and extracts line A with the kit's device generators |
+| Magic | draws and extracts lines A and B with the kit's device generators |
+| KLayout's Python module (`$PYTHON_EXE`) | `make picture`, the layout picture; CI does not need it |
 | sky130A under `PDK_ROOT` | device models and sky130_fd_sc_hd SPICE |
 | Python 3 (standard library only) | command benches and their unit tests |
 
@@ -104,7 +105,7 @@ The project needs the tools below. `.ci/run` installs the Debian packages where 
 |---|---|
 | xschem/ | leaf schematics and symbols |
 | spice/ | lines, flip-flops, core and decoupling |
-| layout/ | Magic scripts that draw and extract line A |
+| layout/ | Magic scripts that draw and extract lines A and B, and the script of the layout picture |
 | rtl/ | trops_logic |
 | benches/ | ngspice decks, command benches and the conversion readout |
 | signoff/ | sign-off configuration, locked limits, pending list |
