@@ -179,6 +179,12 @@ CORNER``, and every bench also runs in CI at the corners of its row.
        47.31 ps at tt and 33.17 ps at fast in the lap trace, against 47.80
        and 32.86 ps in the lsb deck (doc/step_record.rst section 6, clean-
        clone CI of commit c8f8545).
+       The drawn lines' own deck in the analog configuration holds only
+       the two extracted lines with measured equivalents round them, and
+       reads line A 1.3 ps under the converter's lsb deck at tt and 2.7 ps
+       under it at slow (doc/layout.rst section 5, hand runs of commit
+       5e7653b); the converter's deck also hangs its driver and load cells
+       on the reference, which the converter does not.
    * - R20
      - The gate seemed to lose width in the running converter (withdrawn).
      - none
@@ -290,7 +296,9 @@ CORNER``, and every bench also runs in CI at the corners of its row.
        69.1 ps at skew_slow (design failures 21 and 22). With every finger
        in its schematic bin and the output inverter at 4.3 / 2.1 um the
        extracted line reads 32.8 to 54.9 ps, 4.8 ps from a limit at fast
-       and 5.1 ps at skew_slow (doc/layout.rst section 5).
+       and 5.1 ps at skew_slow (doc/layout.rst section 5). With line B
+       drawn, the drawn lines' own deck reads line A at 31.9 to 52.8 ps,
+       3.9 ps from a limit at fast.
    * - R33
      - A faster clock alone does not bring CI to 200 CPU minutes.
      - high

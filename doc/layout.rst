@@ -156,9 +156,10 @@ Extracting in the drawing session itself lost the two resistors, whose
 generated cells then carried no device, which is why the extraction runs
 in a second Magic.
 
-The table below gives the LSB of the extracted line A at each corner beside
-line B's shrink in the same run, which is the schematic with the extracted
-cell-to-cell load as its estimate, and their margins to 28 and 60 ps.
+The first table below gives the LSB of the extracted line A at each corner
+in the converter's lsb deck, beside line B's shrink in the same run, when
+line B was still the schematic with the extracted cell-to-cell load as its
+estimate, and their margins to 28 and 60 ps.
 
 ==========  ==================  ============  ==================  ============
 Corner      Line A drawn (ps)   Margin (ps)   Line B schematic    Margin (ps)
@@ -170,10 +171,38 @@ skew_fast   38.86               10.86         43.00               15.00
 skew_slow   54.93               5.07          55.52               4.48
 ==========  ==================  ============  ==================  ============
 
-The figures come from ``signoff sim signoff/trops_line_a.toml lsb --corner
-tt,slow,fast,skew_fast,skew_slow`` on the cell of section 2, and the
-clean-clone CI of commit c10b472 read them within 0.01 ps in
-signoff/trops_line_a.toml and within 0.1 ps in signoff/trops.toml. The deck prints both margins as ``lsb_margin_ps``
-and ``line_b_margin_ps``. The first drawn line read 61.5 ps at tt (design
-failure 21), and the line with narrow fingers 69.1 ps at skew_slow and
-47.0 ps at fast, where line B read 29.5 ps (design failure 22).
+These figures come from ``signoff sim signoff/trops_line_a.toml lsb --corner
+tt,slow,fast,skew_fast,skew_slow`` on the cell of section 2, when that
+configuration still ran the converter's lsb deck, and the clean-clone CI of
+commit c10b472 read them within 0.01 ps in signoff/trops_line_a.toml and
+within 0.1 ps in signoff/trops.toml. The first drawn line read 61.5 ps at tt
+(design failure 21), and the line with narrow fingers 69.1 ps at skew_slow
+and 47.0 ps at fast, where line B read 29.5 ps (design failure 22).
+
+With line B drawn too, the analog configuration runs its own deck of the
+two drawn lines (section 4). The second table gives its figures, with both
+margins as the deck prints them (``lsb_margin_ps`` and
+``line_b_margin_ps``), from ``signoff sim signoff/trops_line_a.toml lsb`` at
+each corner on commit 5e7653b.
+
+==========  ==================  ============  ==================  ============
+Corner      Line A drawn (ps)   Margin (ps)   Line B drawn (ps)   Margin (ps)
+==========  ==================  ============  ==================  ============
+tt          46.15               13.85         47.18               12.82
+slow        46.69               13.31         49.14               10.86
+fast        31.89               3.89          32.93               4.93
+skew_fast   38.04               10.04         38.82               10.82
+skew_slow   52.82               7.18          55.42               4.58
+==========  ==================  ============  ==================  ============
+
+The converter's lsb deck with both lines drawn read 47.44 ps for line A and
+48.64 ps for line B at tt, and 49.34 and 49.11 ps at slow (``signoff sim
+signoff/trops.toml lsb`` on the same commit). The drawn deck thus reads
+line A 1.3 ps low at tt and 2.7 ps low at slow: the converter's lsb deck
+also hangs its driver and load cells on the reference, and the source's
+linear edges stand for a cell's. Line B's 55.43 ps at slow came from its
+schematic: drawn, it reads 49.1 ps in both decks. The drawn deck passes its
+record at tt: 46.146 ps at 5 ps against 46.166 ps at 2.5 ps (``--at
+step_limit=2.5e-12``, same commit). At tt it ran in 4 minutes of wall time
+on a machine whose 8 cores were shared with other runs; its CPU time has not
+been measured alone.

@@ -60,6 +60,10 @@ Line A with its reference is drawn in Magic (doc/layout.rst), clean in DRC and m
 | Line A, extracted | 47.36 | 48.86 | 32.80 | 38.86 | 54.93 |
 | Line B, schematic | 47.86 | 55.43 | 33.15 | 43.00 | 55.52 |
 
+Line B is now drawn as well, and the drawn lines' own configuration runs a deck that holds only the two extracted lines, with the blocks round them as their measured equivalents (doc/layout.rst sections 4 and 5). It reads line A at 46.15, 46.69, 31.89, 38.04 and 52.82 ps at tt, slow, fast, skew_fast and skew_slow (`signoff sim signoff/trops_line_a.toml lsb`, commit 5e7653b), 1.3 ps under the converter's lsb deck at tt and 2.7 ps under it at slow. The picture below shows line A as drawn: the reference at the left, the ten cells to its right and the two decoupling strips under them (`make picture`).
+
+![Line A with its reference as drawn in Magic](doc/trops_line_a.png)
+
 ## 3 Use
 
 One conversion at typical (tt, 1.8 V, 27 C) prints its code. It runs through `signoff sim` as the command bench `conversion`, which no row uses:
