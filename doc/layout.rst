@@ -125,7 +125,7 @@ spice/trops_line_b.spice (``signoff run signoff/trops_line_a.toml --only
 drc,lvs,pex``, 2026-12-25). Magic's contact types draw no cut where the box
 is under the contact's minimum size, so a 0.28 um via2 and via3 left the
 input and output open with DRC clean; LVS found it and the vias are 0.4 um.
-The planted fault open_jumper stops line A's jumper loop one cell early and
+The planted fault open_jumper stops the rows' jumper loop one cell early and
 must fail LVS.
 
 The configuration of the drawn lines, signoff/trops_line_a.toml, holds the

@@ -892,81 +892,90 @@ proc cell_x {index} {
 }
 
 # ------------------------------------------------------------------------------
-# Reference and cells
+# Reference
 # ------------------------------------------------------------------------------
 
 getcell trops_bias child 0 0 parent 0um 0um
 identify xbias
 
-set names {xdummy_in xc1 xc2 xc3 xc4 xc5 xc6 xc7 xc8 xdummy_out}
-for {set index 0} {$index < 10} {incr index} {
-    getcell trops_cell child 0 0 parent [cell_x $index]um 0um
-    identify [lindex $names $index]
-}
-
 # ------------------------------------------------------------------------------
-# Signal path
+# Row
 # ------------------------------------------------------------------------------
+# One row of ten cells from x = row_x in the cell being drawn: a dummy, the
+# line's eight cells, numbered from first, and a dummy. Line A's jumpers are
+# a1 to a7 and line B's b9 to b15, as in their schematics.
+#
 # Cell k's out drives cell k+1's in on one straight metal2 jumper, labelled
 # with the schematic's net name so that benches can probe it. Both
 # dummies have their input strapped down to a via1 on the vss rail, and their
-# output and tap left open.
-
-for {set index 1} {$index < 8} {incr index} {
-    lassign $cell_port(out) x0 y0
-    lassign $cell_port(in) - - x1 y1
-    rect metal2 [expr {[cell_x $index] + $x0}] $y0 [expr {[cell_x [expr {$index + 1}]] + $x1}] $y1
-    label a$index FreeSans 0.2 0 0 0 c metal2
-}
-
-foreach index {0 9} {
-    set x [cell_x $index]
-    lassign $cell_port(in) x0 - x1 y1
-    rect metal2 [expr {$x + $x0}] 0.3 [expr {$x + $x1}] $y1
-    rect via1 [expr {$x + 0.42}] 0.47 [expr {$x + 0.68}] 0.73
-}
-
-# Every tap runs straight up by the same length to the top edge, so the eight
-# tap wires load their cells equally.
-for {set index 1} {$index <= 8} {incr index} {
-    lassign $cell_port(tap) x0 - x1
-    pin d$index metal2 [expr {[cell_x $index] + $x0}] $height [expr {[cell_x $index] + $x1}] $top_edge
-}
-
-# The input and output rise on metal4 from a via2 on the pad and a via3 beside
-# it, whose narrow metal3 landing clears the vrefh strap above it.
-foreach {name index side} {in 1 1 out 8 -1} {
-    lassign $cell_port($name) x0 y0 x1 y1
-    set xc [expr {[cell_x $index] + ($x0 + $x1) / 2.0}]
-    set xv [expr {$xc + $side * 0.7}]
-    set yc [expr {($y0 + $y1) / 2.0}]
-    rect metal3 [expr {min($xc, $xv) - 0.3}] [expr {$yc - 0.2}] [expr {max($xc, $xv) + 0.3}] [expr {$yc + 0.2}]
-    rect via2   [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
-    rect via3   [expr {$xv - 0.2}] [expr {$yc - 0.2}] [expr {$xv + 0.2}] [expr {$yc + 0.2}]
-    rect metal4 [expr {$xv - 0.3}] [expr {$yc - 0.3}] [expr {$xv + 0.3}] $top_edge
-    pin $name metal4 [expr {$xv - 0.3}] [expr {$top_edge - 1.0}] [expr {$xv + 0.3}] $top_edge
-}
-
-# ------------------------------------------------------------------------------
-# Rail straps
-# ------------------------------------------------------------------------------
+# output and tap left open. Every tap runs straight up by the same length to
+# the top edge, so the eight tap wires load their cells equally. The input
+# and output rise on metal4 from a via2 on the pad and a via3 beside it,
+# whose narrow metal3 landing clears the vrefh strap above it.
+#
 # The cells' rails are 0.5 um of metal2 for vrefh and vrefl and 1 um of
 # metal1 for vdda, about 66 and 33 ohm along the row. Metal3 straps over the
 # row, tied down in the middle of every cell, carry them in parallel.
 
-lassign [band $cell_port(vrefh)] h0 h1
-lassign [band $cell_port(vrefl)] l0 l1
-lassign [band $cell_port(vdda)] d0 d1
-rect metal3 $row_x $h0 $row_end $h1
-rect metal3 $row_x $l0 $row_end $l1
-rect metal3 $row_x $d0 $row_end $d1
-for {set index 0} {$index < 10} {incr index} {
-    set xc [expr {[cell_x $index] + $pitch / 2.0}]
-    foreach {y0 y1} [list $h0 $h1 $l0 $l1] {
-        rect via2 [expr {$xc - 0.3}] [expr {$y0 + 0.11}] [expr {$xc + 0.3}] [expr {$y1 - 0.11}]
+proc row {first prefix} {
+    global cell_port height top_edge pitch row_x row_end
+
+    for {set index 0} {$index < 10} {incr index} {
+        getcell trops_cell child 0 0 parent [cell_x $index]um 0um
+        switch $index {
+            0       {identify xdummy_in}
+            9       {identify xdummy_out}
+            default {identify xc[expr {$index + $first - 1}]}
+        }
     }
-    stack $xc [expr {($d0 + $d1) / 2.0}] 1 3
+
+    for {set index 1} {$index < 8} {incr index} {
+        lassign $cell_port(out) x0 y0
+        lassign $cell_port(in) - - x1 y1
+        rect metal2 [expr {[cell_x $index] + $x0}] $y0 [expr {[cell_x [expr {$index + 1}]] + $x1}] $y1
+        label $prefix[expr {$index + $first - 1}] FreeSans 0.2 0 0 0 c metal2
+    }
+
+    foreach index {0 9} {
+        set x [cell_x $index]
+        lassign $cell_port(in) x0 - x1 y1
+        rect metal2 [expr {$x + $x0}] 0.3 [expr {$x + $x1}] $y1
+        rect via1 [expr {$x + 0.42}] 0.47 [expr {$x + 0.68}] 0.73
+    }
+
+    for {set index 1} {$index <= 8} {incr index} {
+        lassign $cell_port(tap) x0 - x1
+        pin d[expr {$index + $first - 1}] metal2 [expr {[cell_x $index] + $x0}] $height [expr {[cell_x $index] + $x1}] $top_edge
+    }
+
+    foreach {name index side} {in 1 1 out 8 -1} {
+        lassign $cell_port($name) x0 y0 x1 y1
+        set xc [expr {[cell_x $index] + ($x0 + $x1) / 2.0}]
+        set xv [expr {$xc + $side * 0.7}]
+        set yc [expr {($y0 + $y1) / 2.0}]
+        rect metal3 [expr {min($xc, $xv) - 0.3}] [expr {$yc - 0.2}] [expr {max($xc, $xv) + 0.3}] [expr {$yc + 0.2}]
+        rect via2   [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
+        rect via3   [expr {$xv - 0.2}] [expr {$yc - 0.2}] [expr {$xv + 0.2}] [expr {$yc + 0.2}]
+        rect metal4 [expr {$xv - 0.3}] [expr {$yc - 0.3}] [expr {$xv + 0.3}] $top_edge
+        pin $name metal4 [expr {$xv - 0.3}] [expr {$top_edge - 1.0}] [expr {$xv + 0.3}] $top_edge
+    }
+
+    lassign [band $cell_port(vrefh)] h0 h1
+    lassign [band $cell_port(vrefl)] l0 l1
+    lassign [band $cell_port(vdda)] d0 d1
+    rect metal3 $row_x $h0 $row_end $h1
+    rect metal3 $row_x $l0 $row_end $l1
+    rect metal3 $row_x $d0 $row_end $d1
+    for {set index 0} {$index < 10} {incr index} {
+        set xc [expr {[cell_x $index] + $pitch / 2.0}]
+        foreach {y0 y1} [list $h0 $h1 $l0 $l1] {
+            rect via2 [expr {$xc - 0.3}] [expr {$y0 + 0.11}] [expr {$xc + 0.3}] [expr {$y1 - 0.11}]
+        }
+        stack $xc [expr {($d0 + $d1) / 2.0}] 1 3
+    }
 }
+
+row 1 a
 
 # ------------------------------------------------------------------------------
 # Reference to row
@@ -1070,54 +1079,7 @@ set pin_order {in out d9 d10 d11 d12 d13 d14 d15 d16 vrefh vrefl vdda vss}
 set row_x   0.0
 set row_end [expr {10 * $pitch}]
 
-set names {xdummy_in xc9 xc10 xc11 xc12 xc13 xc14 xc15 xc16 xdummy_out}
-for {set index 0} {$index < 10} {incr index} {
-    getcell trops_cell child 0 0 parent [cell_x $index]um 0um
-    identify [lindex $names $index]
-}
-
-for {set index 1} {$index < 8} {incr index} {
-    lassign $cell_port(out) x0 y0
-    lassign $cell_port(in) - - x1 y1
-    rect metal2 [expr {[cell_x $index] + $x0}] $y0 [expr {[cell_x [expr {$index + 1}]] + $x1}] $y1
-    label b[expr {$index + 8}] FreeSans 0.2 0 0 0 c metal2
-}
-
-foreach index {0 9} {
-    set x [cell_x $index]
-    lassign $cell_port(in) x0 - x1 y1
-    rect metal2 [expr {$x + $x0}] 0.3 [expr {$x + $x1}] $y1
-    rect via1 [expr {$x + 0.42}] 0.47 [expr {$x + 0.68}] 0.73
-}
-
-for {set index 1} {$index <= 8} {incr index} {
-    lassign $cell_port(tap) x0 - x1
-    pin d[expr {$index + 8}] metal2 [expr {[cell_x $index] + $x0}] $height [expr {[cell_x $index] + $x1}] $top_edge
-}
-
-foreach {name index side} {in 1 1 out 8 -1} {
-    lassign $cell_port($name) x0 y0 x1 y1
-    set xc [expr {[cell_x $index] + ($x0 + $x1) / 2.0}]
-    set xv [expr {$xc + $side * 0.7}]
-    set yc [expr {($y0 + $y1) / 2.0}]
-    rect metal3 [expr {min($xc, $xv) - 0.3}] [expr {$yc - 0.2}] [expr {max($xc, $xv) + 0.3}] [expr {$yc + 0.2}]
-    rect via2   [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
-    rect via3   [expr {$xv - 0.2}] [expr {$yc - 0.2}] [expr {$xv + 0.2}] [expr {$yc + 0.2}]
-    rect metal4 [expr {$xv - 0.3}] [expr {$yc - 0.3}] [expr {$xv + 0.3}] $top_edge
-    pin $name metal4 [expr {$xv - 0.3}] [expr {$top_edge - 1.0}] [expr {$xv + 0.3}] $top_edge
-}
-
-# the same metal3 straps as line A's
-rect metal3 $row_x $h0 $row_end $h1
-rect metal3 $row_x $l0 $row_end $l1
-rect metal3 $row_x $d0 $row_end $d1
-for {set index 0} {$index < 10} {incr index} {
-    set xc [expr {[cell_x $index] + $pitch / 2.0}]
-    foreach {y0 y1} [list $h0 $h1 $l0 $l1] {
-        rect via2 [expr {$xc - 0.3}] [expr {$y0 + 0.11}] [expr {$xc + 0.3}] [expr {$y1 - 0.11}]
-    }
-    stack $xc [expr {($d0 + $d1) / 2.0}] 1 3
-}
+row 9 b
 
 foreach net {vss vdda vrefh vrefl} {
     lassign [band $cell_port($net)] y0 y1
