@@ -138,8 +138,9 @@ set ovr_near = "$&ovr_near"
 * The recirculated pulse dies within a few cells of line A. The input width of
 * the last cell that still fires is taken as the cells' minimum width. Where
 * the LSB is small the first guess can lie under the minimum width, so a pulse
-* that does not pass the gate a second time is retried 4 LSB wider, at most
-* four times. A runt can reach the loop and still die in the gate.
+* that does not pass the gate a second time, or passes it and dies in cell 1,
+* is retried 4 LSB wider, at most four times. A runt can reach the loop and
+* still die in the gate or in cell 1.
 
 let width = 0.3n + 5*$lsb - $offset
 set width_min4 = "$&width"
@@ -156,14 +157,21 @@ while $found eq 0
   let gate_second = -1
   meas tran gate_second when v(gate_out)=level rise=2
   if gate_second gt 0
-    set found = 1
-  else
+    let width_out = -1
+    meas tran width_out trig v(gate_out) val=level rise=2 targ v(gate_out) val=level fall=2
+    let high = v(xla.a1) gt level
+    meas tran seen integ high from=gate_second to=$stop_time
+    if width_out gt 0 and seen gt 0.5*width_out
+      set found = 1
+    end
+  end
+  if $found eq 0
     let tries = $tries + 1
     let width = $width_min4 + 4*$lsb
     set tries = "$&tries"
     set width_min4 = "$&width"
     if $tries gt 4
-      echo "Error: no pulse passed the gate a second time near the minimum width plus 4 LSB"
+      echo "Error: no pulse passed the gate and cell 1 a second time near the minimum width plus 4 LSB"
       quit 1
     end
   end

@@ -474,3 +474,18 @@ input are measured at each corner by the line_a_loads deck on the
 converter's own extracted line and given as corner parameters. The deck
 then reads 1 to 2 ps under the converter's lsb deck (doc/layout.rst section
 5); that deck also hangs its driver and load cells on the reference.
+
+27 Loop deck's narrow pulse died in cell 1 at slow with line B drawn
+=====================================================================
+
+With line B drawn and extracted, the loop deck at slow stopped with "the
+recirculated pulse left no pulse in line A" (clean-clone run of .ci/run on
+commit 5e7653b). Its first guess for the minimum width plus 4 LSB reached
+the loop at 136 ps, passed the gate a second time at 138 ps and died in
+cell 1, whose minimum width at slow is about 500 ps. The deck retried a
+wider pulse only when none passed the gate.
+
+Fix: the deck also retries 4 LSB wider when the pulse that passed the gate
+a second time dies in cell 1. At slow it then reads a loop delay of 20.64
+ns and a minimum width of the cells of 504 ps (``signoff sim
+signoff/trops.toml loop --corner slow``, 2026-12-25).
