@@ -208,3 +208,37 @@ own reason and a step record:
 3. A coarser limit in the block decks where their record allows it.
 
 The budget stays in signoff/pending with this run's total.
+
+The clean-clone ``.ci/run`` of commit 5e7653b ran every deck that holds a
+line on the extractions of both lines A and B. It printed 464.0 CPU minutes
+and 78 minutes 39 seconds of wall time on 8 cores, which it shared with
+hand runs of the lsb_temp, lsb and loop decks for about its first hour. Two
+runs are missing from that total: the drawn lines' own lsb row stopped
+before it ran (its deck uses no ``vdd``, and the row gave no reason for it
+yet), and the loop deck at slow stopped at its fourth run (design failure
+27). The transfer frames took 96.7 CPU minutes against 149.6 in the CI of
+commit c10b472; their logs print the same 20 frames. The table below
+splits the total in the same way as the ones above.
+
+=================================  ==============  ===========
+Bench                              Corners         CPU minutes
+=================================  ==============  ===========
+supply_noise                       all five        137.3
+transfer                           tt              96.7
+lsb_supply                         all five        85.5
+lsb, converter's configuration     all five        40.5
+convert                            tt, slow, fast  40.1
+lsb_temp                           tt              25.3
+loop                               tt, fast        24.7
+mismatch                           tt              13.2
+ref_startup, flop_reset, faults    all five        0.6
+sum                                                464.0
+=================================  ==============  ===========
+
+The drawn lines' own lsb deck ran in 4 minutes of wall time at tt on the
+shared machine (doc/layout.rst section 5), against about 8 minutes for the
+converter's lsb deck in the same CI, so it takes less than the 38.4 CPU
+minutes that the drawn line's configuration spent on the converter's lsb
+deck in the CI of commit c10b472. The budget of 200 CPU minutes is missed
+by more than twice, and the two-core machine of the plan's section 4 would
+need about four hours.

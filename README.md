@@ -64,6 +64,17 @@ Line B is now drawn as well, and the drawn lines' own configuration runs a deck 
 
 ![Line A with its reference as drawn in Magic](doc/trops_line_a.png)
 
+With both lines drawn and extracted in every deck that holds them, the clean-clone `.ci/run` of commit 5e7653b (464.0 CPU minutes, 78.7 minutes on 8 cores) gave the figures below. It failed on two rows that later commits mend: the drawn lines' own lsb row, which stopped because its deck uses no `vdd` and the row gave no reason for it, and the loop deck at slow, whose narrow pulse died in cell 1 (design failure 27). The loop delay at slow comes from `signoff sim signoff/trops.toml loop --corner slow` on commit 41f1b73. The other rows of the table above read as follows: end-point INL 0.312 LSB at tt (mean codes 14, 69.5, 124.5, 179.75 and 234.75), no failed conversion at tt, slow and fast, power 0.993 mW at tt, 0.7% under its limit, no wrong flip-flop state, gate width change sigma 1.89 ps, mismatch LSB 41.4 to 53.5 ps, cell spread 1.88 to 5.22 ps (missed in five samples).
+
+| Row, lines A and B extracted | Limit | tt | slow | fast | skew_fast | skew_slow |
+|---|---|---|---|---|---|---|
+| LSB under conversion load (ps) | 28 to 60 | 47.44 | 49.34 | 32.99 | 39.55 | 54.84 |
+| LSB deviation over -20 to 100 C (%) | at most 6 | 7.02 (missed, pending) | – | – | – | – |
+| LSB supply sensitivity, 1.7 to 1.9 V (%/mV) | at most 0.2 | 0.025 | 0.121 | 0.143 | 0.197 | 0.032 |
+| Reference start-up after the ramp (us) | at most 2 | 0.02 | 0.11 | 0 | 0 | 0.13 |
+| Loop delay (ns) | at least 11 | 17.09 | 20.64 | 13.27 | – | – |
+| Code shift of 4 ns under the aggressors (LSB) | at most 2 | 0 | 1 | 0 | 1 | 0 |
+
 ## 3 Use
 
 One conversion at typical (tt, 1.8 V, 27 C) prints its code. It runs through `signoff sim` as the command bench `conversion`, which no row uses:
