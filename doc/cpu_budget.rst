@@ -242,3 +242,13 @@ minutes that the drawn line's configuration spent on the converter's lsb
 deck in the CI of commit c10b472. The budget of 200 CPU minutes is missed
 by more than twice, and the two-core machine of the plan's section 4 would
 need about four hours.
+
+The clean-clone ``.ci/run`` of commit 22236e9, which holds the fixes of
+both misses, was green (SIGNOFF PASS for the drawn lines, SIGNOFF OPEN for
+the converter) and printed 701.0 CPU minutes and 109 minutes 52 seconds of
+wall time on 8 cores, with nothing else running. Its transfer frames took
+149.1 CPU minutes and its supply-noise frames 214.6, against 96.7 and
+137.3 for the same frames in the run of commit 5e7653b, so the host ran
+about 1.5 times slower in that run; the figures of a run on this machine
+vary by that much. That run is within 10 minutes of the 120 minutes that CI
+may take on 8 cores.
