@@ -27,8 +27,8 @@ The table below lists the sizes. All lengths are 0.15 um unless given.
 Device                        W (um)               Reason
 ============================  ===================  ====================================
 MP1, MP2 (pull-up stack)      12                   low mismatch, fast rising output
-MN2                           6                    MN1 alone sets the falling trip
-MN1                           5                    pull-down against MNF
+MN2 (lvt)                     6                    low trip, so ``vrefh`` stays above 0.3 V
+MN1                           4.2, L 0.3           weak against MNF (design failure 28)
 MNF (feedback to ``vrefh``)   18                   holds ``nn`` at ``vrefh``
 MPF (feedback to ``vrefl``)   18                   holds ``np`` at ``vrefl``
 four slow stages              20 / 6.7, L 0.5      loop delay with little mismatch
@@ -77,20 +77,25 @@ mobility and low thresholds all speed up the edges. With ``vrefl`` raised to
 
 The reference in xschem/trops_bias.sch makes two targets and copies each to
 its output through a regulator. The high target ``th`` is the source of an
-lvt NMOS follower (W 60 L 4, about 21 uA) whose gate sits a PTAT drop below
+NMOS follower (W 50 L 4, about 21 uA) whose gate sits a PTAT drop below
 ``vdda``, so it rises where the NMOS devices are fast. The drop is 1.7 core
-currents through RA (L 72.6), and the core current of about 3 uA is a PTAT
-delta VGS across RP (L 24.7). The low target ``tl`` is the drain of a
-diode-connected lvt PMOS (W 30 L 1, 9 uA) hung from ``vdda``, so it rises
-where the PMOS devices are fast. The start-up branch of the first cut pulls
-the core's PMOS gate down until the core runs.
+currents through RA (L 100), and the core current of about 3 uA is a PTAT
+delta VGS across RP (L 24.7). The low target ``tl`` is the source of a
+diode-connected lvt NMOS (W 130 L 1, about 3 uA) hung from ``vdda`` in weak
+inversion, so it also rises where the NMOS devices are fast, and it rises
+with temperature. The start-up branch of the first cut pulls the core's PMOS
+gate down until the core runs, and MS5 (W 2 L 4) lifts ``vg`` during the
+ramp.
 
-The regulators are five-transistor amplifiers with a 36 uA tail. The
-``vrefh`` regulator drives an lvt NMOS pass device (W 200 L 0.5) that
-sources the cells' charge, with a 60 uA standing sink. The ``vrefl``
-regulator drives an NMOS sink (W 20 L 0.5) against a 9 uA standing
-pull-up, because the cells return charge into ``vrefl``. Both outputs are
-decoupled to ``vdda`` by eleven 30 um squares of MIM, about 20 pF each.
+The ``vrefh`` regulator has a PMOS input pair with an NMOS mirror and a
+12 uA tail, because ``vrefh`` sits between 0.32 and 0.63 V over the corners
+and crossings. It drives an lvt NMOS pass device (W 200 L 0.5) that sources
+the cells' charge, with a 60 uA standing sink. The ``vrefl`` regulator is a
+five-transistor amplifier with an NMOS pair and a 24 uA tail, and drives an
+lvt PMOS sink (W 100 L 0.5) against a 9 uA standing pull-up, because the
+cells return charge into ``vrefl``. Both outputs are decoupled to ``vdda``
+by eleven 30 um squares of MIM, about 20 pF each. The tables below that name
+a commit were made with the reference of that commit.
 
 With ideal references the cells of the lsb bench draw 0.2 mA on average
 from ``vrefh`` and return 47 uA into ``vrefl`` during a train at the tt loop

@@ -489,3 +489,57 @@ Fix: the deck also retries 4 LSB wider when the pulse that passed the gate
 a second time dies in cell 1. At slow it then reads a loop delay of 20.64
 ns and a minimum width of the cells of 504 ps (``signoff sim
 signoff/trops.toml loop --corner slow``, 2026-12-25).
+
+28 LSB over its limit at fast process and 100 C
+===============================================
+
+The lsb bench read 70.78 ps at ff, 1.7 V, 100 C and 68.63 ps at ff, 1.9 V,
+100 C against the 60 ps limit, while the fast corner at -20 C read 32.99 ps
+(``signoff sim signoff/trops.toml lsb --corner fast --at temp=100``, with
+``--at vdd=1.7 --at vdda=1.7`` for the low end, commit 060d8a4). The
+locked corners hold slow and fast at -20 C only, and no bench ran fast
+transistors hot, so CI passed. The rows lsb_hot_low and lsb_hot_high now
+run the bench at 100 C and both supply ends at tt, slow and fast.
+
+At 1.9 V and fast process the cells' edges slow down with temperature,
+because mobility falls, while at 1.7 V and slow process they speed up,
+because the thresholds fall. The reference gave ``vrefh`` the same slope
+at every process, so it could not hold both ends. In single pulses through
+line A built from its extraction (hand runs), the Schmitt inverter's own
+share of the shrink rose by 33 ps from -20 C to 100 C at ff and by 22 ps
+at ss, while the share of the four slow stages fell by 3 ps at ff and by
+38 ps at ss, so the shrink doubled at ff and fell by a quarter at ss. The
+cell itself had to change.
+
+Fix: MN1 is weak against MNF (W 4.2 L 0.3 instead of W 5 L 0.15), so that
+the high trip is set by the ratio of two NMOS currents and follows the edge
+rate less, and MN2 is lvt, so that ``vrefh`` sits about 0.14 V higher for
+the same trip. In the same hand runs a narrower MN1 at L 0.15 flattened
+the shrink as well, but moved it by 19% for a 0.25 um change of width. The weaker MN1 needs a lower
+``vrefh``, which the follower MO1 (now a regular NMOS, W 50 L 4) and a
+longer RA (L 100) give. A longer RA also let the start-up device MS5
+conduct at 100 C and clamp ``vg``, so MS5 is L 4. ``vrefl`` is taken from
+a diode-connected lvt NMOS in weak inversion (MO2, about 3 uA) instead of
+an lvt PMOS. The PMOS diode put the shrink at 62.8 ps at skew_slow and
+41.9 ps at skew_fast in the same hand runs, because ``vrefl`` then rose
+where the PMOS devices are fast. The NMOS diode follows the NMOS corner like
+``vrefh`` and rises with temperature.
+
+With ``vrefh`` near 0.3 to 0.6 V the regulator's lvt NMOS input pair had no
+headroom at 1.7 V: its tail sat within 3 mV of ``vss``, the reference took
+2.1 and 2.6 us after the ramp to start at slow and skew_slow, against the
+2 us row, and ``vrefh`` sat up to 48 mV above its target at fs, 1.7 V,
+100 C (review of section 4 of doc/design_review.rst). The regulator now has
+a regular PMOS input pair with an NMOS mirror and a 12 uA tail from ``pg``.
+At 1.7 V the tail keeps only about 0.1 V across it and runs in its linear
+region, but the regulator holds ``vrefh`` 2.5 to 5.0 mV under its target
+at every corner and crossing, drops 7 mV and settles without ringing after
+a 20 uA load step (hand runs of the reference with twenty idle cells), and
+starts within 0.03 to 0.20 us after the ramp (``signoff sim
+signoff/trops.toml ref_startup``).
+
+Lines A and B were drawn and extracted again. The lsb bench then reads
+43.34 to 47.54 ps at tt, slow and fast, 46.49 ps at skew_fast and 48.33 ps
+at skew_slow, 38.48 to 45.59 ps at 100 C and 1.7 V and 44.54 to 47.96 ps at
+100 C and 1.9 V (``signoff sim signoff/trops.toml lsb --corner
+tt,slow,fast`` and ``--corner skew_fast,skew_slow``, 2026-12-26).

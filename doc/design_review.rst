@@ -458,3 +458,70 @@ start-up branch is off at every point, with 14 pA or less in MS1), and the
 minimum width at slow, skew_fast and fast. The ref_startup transient,
 supply_noise, the whole-converter frames, mismatch and the step record of
 the hand decks were not part of the review.
+
+4 Review of the hot-corner repair
+=================================
+
+The cell and reference were changed to hold the LSB at fast process and
+100 C (design failure 28), and the vrefl target now follows the NMOS corner
+where the plan had it follow the PMOS corner. A reviewer who had no part in
+the change was given the specification, the plan and the new schematics,
+and ran its own decks on them. The table below gives the fault that led to
+the change and the reviewer's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 24 14 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Result
+   * - R41
+     - LSB 70.8 ps at ff, 1.7 V, 100 C, and 68.6 ps at 1.9 V.
+     - high
+     - Weak MN1, lvt MN2, lower ``vrefh``, NMOS-tracking ``vrefl``.
+     - lsb_hot_low, lsb_hot_high
+     - Met, 38.5 to 48.0 ps.
+   * - R42
+     - With ``vrefh`` at 0.3 to 0.45 V at 1.7 V, the tail of the lvt NMOS
+       input pair of the ``vrefh`` regulator sat within 3 mV of ``vss``.
+       The reference started 2.10 us after the ramp at slow and 2.62 us at
+       skew_slow, against 2 us, and ``vrefh`` sat 43 mV above its target at
+       fs, 1.7 V, 100 C.
+     - high
+     - Regulator with a PMOS input pair, an NMOS mirror and a tail from
+       ``pg``.
+     - ref_startup at five corners, reviewer's and hand decks of the
+       reference at 19 corners and crossings
+     - Fixed. Start-up 0.03 to 0.20 us after the ramp, ``vrefh`` within
+       5 mV of its target, no ringing after a 20 uA load step (design
+       failure 28).
+   * - R43
+     - Mismatch of the PTAT core now spreads ``vrefh`` more, because the
+       longer RA carries its current error: 26.2 mV sigma against 21.7 mV
+       over 30 seeds at tt, and the mean LSB of a chain over ten seeds from
+       38.7 to 54.4 ps against 39.3 to 48.4 ps.
+     - medium
+     - More area in MT1 and MT2 and more drop across RP, and a mismatch run
+       at fast.
+     - reviewer's mismatch decks on the schematic with RA at L 110
+     - Open. RA is L 100 in the converter, and mismatch_lsb runs at tt in
+       CI.
+   * - R44
+     - The last pulse of a train shrinks 1 to 3% less than the first at
+       100 C, against the plan's 0.5% budget.
+     - low
+     - Recheck after R42.
+     - lsb at 100 C
+     - Open. The drift is -0.9 to -3.5% at 100 C and -0.7 to +6.6% at the
+       five corners (lsb bench); the budget was missed before the change
+       as well.
+
+The reviewer found no fault in the cells' own mismatch (1.10 to 3.30 ps
+sigma a cell over ten seeds at tt, against 0.86 to 5.21 ps before), the
+leakage of the lvt MN2 at ff, 1.9 V, 100 C (3 nA from ``vrefh`` for twenty
+cells), the current of MO2 at every corner (2.2 to 4.0 uA) or the start-up
+at twelve corners and crossings, where the reference never latched.

@@ -73,8 +73,8 @@ Device          L (um)       Fingers x W (um)  Schematic W (um)
 ==============  ===========  ================  =================
 MP1, MP2        0.15         1 x 12            12
 MPF             0.15         2 x 9             18
-MN1             0.15         1 x 5             5
-MN2             0.15         1 x 6             6
+MN1             0.3          1 x 4.2           4.2
+MN2 (lvt)       0.15         1 x 6             6
 MNF             0.15         2 x 9             18
 MPA to MPD      0.5          2 x 10            20
 MNA to MND      0.5          1 x 6.7           6.7
@@ -90,7 +90,7 @@ Line B is drawn with the same cell (section 1).
 3 Reference
 ===========
 
-The reference is 72.0 x 51.3 um: three NMOS rows and one PMOS row of
+The reference is 84.2 x 51.3 um: three NMOS rows and one PMOS row of
 generated devices, each in its own guard ring, with metal2 tracks over the
 fingers to metal1 bus lines on its east side. ``XCG``, ``XCOH`` and
 ``XCOL`` sit over the transistors. Only ``vss`` taps the substrate.
@@ -105,24 +105,26 @@ MT1, MT2 (1 : 8)    nine W 10 fingers in one row, four of MT2, MT1, four of
                     MT2, with a shorted dummy at each end
 MA                  two W 8.5 halves at the two ends of that row, centred on
                     MT1
-RA, RP              six 12.1 um and two 12.35 um segments alternated as
-                    D A A P A A P A A D in one array, dummy strips at the ends
+RA, RP              eight 12.5 um and two 12.35 um segments alternated as
+                    D A A P A A A A P A A D in one array, dummy strips at
+                    the ends
 MAH1, MAH2          interdigitated ABBA, as are MAL1 and MAL2, the loads
                     MAH3, MAH4 and MAL3, MAL4, and the mirror MP1, MP2
 ==================  ==========================================================
 
-With its layout the reference gives ``vrefh`` and ``vrefl`` within 8.3 mV
-of the schematic's at tt, slow, fast and skew_slow (hand runs of the
-reference and line A at rest, 20 us).
+With its layout the reference gives ``vrefh`` and ``vrefl`` within 3.2 mV
+of the schematic's at tt, slow, fast, skew_fast and skew_slow (hand runs
+of line A's extraction and of the schematic reference with idle cells, at
+rest).
 
 4 Checks
 ========
 
 DRC has no error in the kit's KLayout deck and in Magic's full rules, and
-LVS matches 235 devices and 14 ports of line A against
+LVS matches 229 devices and 14 ports of line A against
 spice/trops_line_a.spice with its cells and reference, and line B against
 spice/trops_line_b.spice (``signoff run signoff/trops_line_a.toml --only
-drc,lvs,pex``, 2026-12-25). Magic's contact types draw no cut where the box
+drc,lvs``, 2026-12-26). Magic's contact types draw no cut where the box
 is under the contact's minimum size, so a 0.28 um via2 and via3 left the
 input and output open with DRC clean; LVS found it and the vias are 0.4 um.
 The planted fault open_jumper stops the rows' jumper loop one cell early and
@@ -156,53 +158,24 @@ Extracting in the drawing session itself lost the two resistors, whose
 generated cells then carried no device, which is why the extraction runs
 in a second Magic.
 
-The first table below gives the LSB of the extracted line A at each corner
-in the converter's lsb deck, beside line B's shrink in the same run, when
-line B was still the schematic with the extracted cell-to-cell load as its
-estimate, and their margins to 28 and 60 ps.
-
-==========  ==================  ============  ==================  ============
-Corner      Line A drawn (ps)   Margin (ps)   Line B schematic    Margin (ps)
-==========  ==================  ============  ==================  ============
-tt          47.36               12.64         47.86               12.14
-slow        48.86               11.14         55.43               4.57
-fast        32.80               4.80          33.15               5.15
-skew_fast   38.86               10.86         43.00               15.00
-skew_slow   54.93               5.07          55.52               4.48
-==========  ==================  ============  ==================  ============
-
-These figures come from ``signoff sim signoff/trops_line_a.toml lsb --corner
-tt,slow,fast,skew_fast,skew_slow`` on the cell of section 2, when that
-configuration still ran the converter's lsb deck, and the clean-clone CI of
-commit c10b472 read them within 0.01 ps in signoff/trops_line_a.toml and
-within 0.1 ps in signoff/trops.toml. The first drawn line read 61.5 ps at tt
-(design failure 21), and the line with narrow fingers 69.1 ps at skew_slow
-and 47.0 ps at fast, where line B read 29.5 ps (design failure 22).
-
-With line B drawn too, the analog configuration runs its own deck of the
-two drawn lines (section 4). The second table gives its figures, with both
+The table below gives the drawn lines' own deck at each corner, with both
 margins as the deck prints them (``lsb_margin_ps`` and
-``line_b_margin_ps``), from ``signoff sim signoff/trops_line_a.toml lsb`` at
-each corner on commit 5e7653b.
+``line_b_margin_ps``), from ``signoff sim signoff/trops_line_a.toml lsb
+--corner tt,slow,fast,skew_fast,skew_slow`` (2026-12-26), beside line A in
+the converter's lsb deck (``signoff sim signoff/trops.toml lsb``, same
+day).
 
-==========  ==================  ============  ==================  ============
-Corner      Line A drawn (ps)   Margin (ps)   Line B drawn (ps)   Margin (ps)
-==========  ==================  ============  ==================  ============
-tt          46.15               13.85         47.18               12.82
-slow        46.69               13.31         49.14               10.86
-fast        31.89               3.89          32.93               4.93
-skew_fast   38.04               10.04         38.82               10.82
-skew_slow   52.82               7.18          55.42               4.58
-==========  ==================  ============  ==================  ============
+==========  ==================  ============  ==================  ============  ===============
+Corner      Line A drawn (ps)   Margin (ps)   Line B drawn (ps)   Margin (ps)   Converter's deck
+==========  ==================  ============  ==================  ============  ===============
+tt          46.79               13.21         48.07               11.93         47.54
+slow        42.26               14.26         44.04               15.96         43.34
+fast        45.27               14.73         46.47               13.53         46.07
+skew_fast   45.79               14.21         46.57               13.43         46.49
+skew_slow   47.19               12.81         48.89               11.11         48.33
+==========  ==================  ============  ==================  ============  ===============
 
-The converter's lsb deck with both lines drawn read 47.44 ps for line A and
-48.64 ps for line B at tt, and 49.34 and 49.11 ps at slow (``signoff sim
-signoff/trops.toml lsb`` on the same commit). The drawn deck thus reads
-line A 1.3 ps low at tt and 2.7 ps low at slow: the converter's lsb deck
-also hangs its driver and load cells on the reference, and the source's
-linear edges stand for a cell's. Line B's 55.43 ps at slow came from its
-schematic: drawn, it reads 49.1 ps in both decks. The drawn deck passes its
-record at tt: 46.146 ps at 5 ps against 46.166 ps at 2.5 ps (``--at
-step_limit=2.5e-12``, same commit). At tt it ran in 4 minutes of wall time
-on a machine whose 8 cores were shared with other runs; its CPU time has not
-been measured alone.
+The drawn deck reads line A 0.7 to 1.1 ps under the converter's lsb deck,
+which also hangs its driver and load cells on the reference and drives line
+A from a cell's output stage where the drawn deck has a source with linear
+edges.

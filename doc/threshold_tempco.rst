@@ -49,33 +49,39 @@ and 4), both thresholds depend on the same term VDD - Vtp - Vtn, so the ratio
 k drops out of the balance to first order. The ratios are then chosen for
 what they control:
 
-* MNF is wide (b4/b6 = 0.28), so ``vrefh`` holds the bottom node while the
-  input rises and sets the high threshold, which sets most of the shrink.
-* MPF is narrow (b1/b5 = 2.38), so the low threshold stays close to that of
-  a plain inverter and adds little shrink of its own.
+* MN1 is weak against MNF (b4/b6 = 0.12, W 4.2 L 0.3 against W 18 L 0.15),
+  so ``vrefh`` holds the bottom node while the input rises, and the high
+  threshold, which sets most of the shrink, is set by the ratio of two NMOS
+  currents. MN2 is lvt, which keeps ``vrefh`` above 0.3 V for that
+  threshold.
+* MPF is as wide as MNF (b1/b5 = 0.67), so ``vrefl`` holds the top node
+  through the rising output edge.
 
 The paper's analysis holds the rise and fall times constant over temperature.
-On SKY130 they are not, and at a fixed ``vrefh`` the shrink grows with
-temperature. The reference therefore gives ``vrefh`` a negative slope of
-about 1 mV/K, which pulls the high threshold down as the edges slow. The
-lsb_temp bench shows the result (section 4).
+On SKY130 they are not. At 1.9 V and fast process the edges slow with
+temperature, and at 1.7 V and slow process they speed up, so a reference
+slope alone cannot hold both (design failure 28). With MN1 weak the high
+threshold follows the edges less. The reference gives ``vrefh`` a slope of
+about -0.94 mV/K at tt, and ``vrefl``, the source of an lvt NMOS diode in
+weak inversion, rises with temperature. The lsb_temp bench shows the result
+(section 4).
 
 4 Result
 ========
 
 The table below gives the loaded LSB of line A against temperature at
-typical process and supply, from
-``signoff sim signoff/trops.toml lsb_temp --corner tt``, with ``vrefh`` at
-each temperature.
+typical process and supply, with both lines extracted, from
+``signoff sim signoff/trops.toml lsb_temp --corner tt`` (2026-12-26), with
+``vrefh`` and ``vrefl`` at each temperature.
 
 ===============  ==========  ==========  ==========  ==========  ==========
 Temperature      -20 C       0 C         27 C        60 C        100 C
 ===============  ==========  ==========  ==========  ==========  ==========
-LSB (ps)         45.56       47.05       47.56       46.81       44.77
-vrefh (V)        0.854       0.832       0.802       0.767       0.728
+LSB (ps)         46.44       47.23       47.54       47.36       46.77
+vrefh (V)        0.534       0.517       0.493       0.461       0.421
+vrefl (V)        1.222       1.236       1.254       1.276       1.302
 ===============  ==========  ==========  ==========  ==========  ==========
 
-The largest deviation from 27 C is 5.85%, within the 6% limit of the
-specification but not within the 3% stretch goal. The residual is a
-parabola, as the paper also reports, so a steeper ``vrefh`` slope would
-trade the cold end against the hot end without flattening the curve.
+The largest deviation from 27 C is 2.32%, within the 6% limit of the
+specification and the 3% stretch goal. The residual is a parabola, as the
+paper also reports.

@@ -14,13 +14,15 @@ proc cell_rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Generated device with its diffusion's lower left at (x, y)
+# Generated device with its diffusion's lower left at (x, y), type nfet, pfet
+# or nfet_lvt
 # The generator centres its own bounding box, which also holds poly and well,
 # so the diffusion is found inside the new cell and the instance is moved by it.
 proc cell_fet {name type x y w l nf args} {
     global cell_fets
     box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name \
+    set model sky130_fd_pr__[string range $type 0 3]_01v8[string range $type 4 end]
+    magic::gencell sky130::$model $name \
         w $w l $l nf $nf guard 0 viagate 0 {*}$args
     pushstack [instance list celldef $name]
     select top cell
@@ -138,20 +140,20 @@ proc draw_cell {} {
     # alternates the gate contacts of multi-finger devices at L 0.15.
     set pgate {topc 0 botc 1}
     set ngate {topc 1 botc 0}
-    cell_fet MP1 pfet 0.9   $pbot                 12   0.15 1 {*}$pgate
-    cell_fet MP2 pfet 1.9   $pbot                 12   0.15 1 {*}$pgate
-    cell_fet MN1 nfet 0.9   [expr {$ntop - 5}]    5    0.15 1 {*}$ngate
-    cell_fet MN2 nfet 1.9   [expr {$ntop - 6}]    6    0.15 1 {*}$ngate
+    cell_fet MP1 pfet     0.9 $pbot                 12   0.15 1 {*}$pgate
+    cell_fet MP2 pfet     2.2 $pbot                 12   0.15 1 {*}$pgate
+    cell_fet MN1 nfet     0.9 [expr {$ntop - 4.2}]  4.2  0.3  1 {*}$ngate
+    cell_fet MN2 nfet_lvt 2.2 [expr {$ntop - 6}]    6    0.15 1 {*}$ngate
     foreach k {0 1} {
-        set x [expr {3.0 + $k}]
+        set x [expr {3.3 + $k}]
         cell_fet MPF$k pfet $x $pbot                9 0.15 1 {*}$pgate
         cell_fet MNF$k nfet $x [expr {$ntop - 9}]   9 0.15 1 {*}$ngate
     }
-    cell_fet MPT pfet 5.0   $pbot                 0.84 0.15 1 {*}$pgate
-    cell_fet MNT nfet 5.0   [expr {$ntop - 0.42}] 0.42 0.15 1 {*}$ngate
+    cell_fet MPT pfet 5.3   $pbot                 0.84 0.15 1 {*}$pgate
+    cell_fet MNT nfet 5.3   [expr {$ntop - 0.42}] 0.42 0.15 1 {*}$ngate
     set stages {A B C D}
     foreach stage $stages {
-        set x [expr {6.0 + 2.14 * [lsearch $stages $stage]}]
+        set x [expr {6.3 + 2.14 * [lsearch $stages $stage]}]
         cell_fet MP$stage pfet $x $pbot                10  0.5 2 {*}$pgate
         cell_fet MN$stage nfet $x [expr {$ntop - 6.7}] 6.7 0.5 1 {*}$ngate
     }
@@ -558,9 +560,9 @@ proc draw_bias {} {
     set y2   18.95     ;# N2
     set y3   31.3      ;# N3
     set y4   44.4      ;# P1
-    set yr   16.0      ;# resistor array
+    set yr   15.6      ;# resistor array
     set x0    0.265    ;# N3, P1 and the resistors, rings touching x = 0
-    set xrow 10.515    ;# N1 and N2, east of the resistors
+    set xrow 12.315    ;# N1 and N2, east of the resistors
     set c3   [expr {$y3 + 6.55}]    ;# track above N3
     set c4   [expr {$y4 + 6.6}]     ;# track above P1
 
@@ -576,31 +578,33 @@ proc draw_bias {} {
         {DUMR sky130_fd_pr__nfet_01v8 10  1   1}
         {MA_E sky130_fd_pr__nfet_01v8 8.5 1   1}
         {MS2  sky130_fd_pr__nfet_01v8 10  1   1}
-        {ML   sky130_fd_pr__nfet_01v8 10  1   3}
+        {ML   sky130_fd_pr__nfet_01v8 9   1   1}
         {MF   sky130_fd_pr__nfet_01v8 10  1   7}
         {MS1  sky130_fd_pr__nfet_01v8 1   0.5 1}
-        {MS5  sky130_fd_pr__nfet_01v8 2   0.5 1}
+        {MS5  sky130_fd_pr__nfet_01v8 2   4   1}
     }
-    # N2 tails and MBH in W 10 fingers
+    # N2 vrefl tail and MBH in W 10 fingers
     set n2 {
-        {MAH5 sky130_fd_pr__nfet_01v8 10  1   8}
         {MAL5 sky130_fd_pr__nfet_01v8 10  1   8}
         {MBH  sky130_fd_pr__nfet_01v8 10  1   20}
     }
-    # N3 pairs in ABBA, four W 5 fingers each (MAH1 and MAL1 outer)
+    # N3 has the vrefh mirror MAH3 and MAH4 and the vrefl pair MAL1 and MAL2
+    # in ABBA, four W 5 fingers each (MAH3 and MAL1 outer)
     set n3 {
-        {MO1  sky130_fd_pr__nfet_01v8_lvt 10 4   6}
-        {MAH  sky130_fd_pr__nfet_01v8_lvt 5  1   4}
+        {MO1  sky130_fd_pr__nfet_01v8     10 4   5}
+        {MAH  sky130_fd_pr__nfet_01v8     5  1   4}
         {MPH  sky130_fd_pr__nfet_01v8_lvt 10 0.5 20}
         {MAL  sky130_fd_pr__nfet_01v8     5  1   4}
+        {MO2  sky130_fd_pr__nfet_01v8_lvt 10 1   13}
     }
-    # P1 has MP1 and MP2, MAH3 and MAH4, MAL3 and MAL4 in ABBA. MS3 and MS4
+    # P1 has MP1 and MP2, the vrefh pair MAH1 and MAH2, MAL3 and MAL4 in
+    # ABBA, and the vrefh tail MAH5. MS3 and MS4
     # are one diffusion with their common node su in the middle.
     set p1 {
         {MP   sky130_fd_pr__pfet_01v8     10   1   4}
         {MBL  sky130_fd_pr__pfet_01v8     10   1   6}
-        {MO2  sky130_fd_pr__pfet_01v8_lvt 10   1   3}
-        {MAHL sky130_fd_pr__pfet_01v8_lvt 10   1   4}
+        {MAHP sky130_fd_pr__pfet_01v8     10   1   4}
+        {MAH5 sky130_fd_pr__pfet_01v8     10   1   8}
         {MALL sky130_fd_pr__pfet_01v8_lvt 10   1   4}
         {MPL  sky130_fd_pr__pfet_01v8_lvt 10   0.5 10}
         {MS   sky130_fd_pr__pfet_01v8     0.42 8   2}
@@ -636,9 +640,9 @@ proc draw_bias {} {
     bias::strap MS2   4 st   {0}
     bias::strap MS2  -6 vss  {1}
     bias::gate  MS2  {0} [bias::at MS2 3] ng
-    bias::strap ML   -6 vss  {0 2}
-    bias::strap ML    5 tl   {1 3}
-    bias::gate  ML   {0 1 2} [bias::at ML 3] ng
+    bias::strap ML   -6 vss  {0}
+    bias::strap ML    5 tl   {1}
+    bias::gate  ML   {0} [bias::at ML 3] ng
     bias::strap MF   -6 vss  {0 2 4 6}
     bias::strap MF   -2 th   {1 3 5 7}
     bias::gate  MF   [bias::every 0 6] [bias::at MF 3] ng
@@ -650,10 +654,6 @@ proc draw_bias {} {
     bias::gate  MS5  {0} [bias::at MS5 6] vdda
 
     # N2 wiring
-    bias::tie   MAH5  0
-    bias::strap MAH5 -6 vss   [bias::every 0 8 2]
-    bias::strap MAH5 -3 ah    [bias::every 1 7 2]
-    bias::gate  MAH5 [bias::every 0 7] [bias::at MAH5 0] ng
     bias::strap MAL5 -6 vss   [bias::every 0 8 2]
     bias::strap MAL5 -1 al    [bias::every 1 7 2]
     bias::gate  MAL5 [bias::every 0 7] [bias::at MAL5 0] ng
@@ -663,14 +663,13 @@ proc draw_bias {} {
 
     # N3 wiring, W 5 fingers on the middle tracks
     bias::ringtap MO1 -7 vss
-    bias::strap MO1   4 th    {0 2 4 6}
+    bias::strap MO1   4 th    {0 2 4}
     bias::strap MO1  -6 vdda  {1 3 5}
-    bias::gate  MO1  [bias::every 0 5] [bias::at MO1 8] vg
+    bias::gate  MO1  [bias::every 0 4] [bias::at MO1 8] vg
     bias::strap MAH  -3 ah1   {0 4}
-    bias::strap MAH  -2 ah    {1 3}
+    bias::strap MAH  -2 vss   {1 3}
     bias::strap MAH  -1 oh    {2}
-    bias::gate  MAH  {0 3} [bias::at MAH 4] th
-    bias::gate  MAH  {1 2} [bias::at MAH 6] vrefh
+    bias::gate  MAH  {0 1 2 3} [bias::at MAH -3] ah1
     bias::strap MPH   6 vrefh [bias::every 0 20 2]
     bias::strap MPH  -4 vrefh [bias::every 0 20 2]
     bias::strap MPH  -5 vrefh [bias::every 0 20 2]
@@ -681,6 +680,9 @@ proc draw_bias {} {
     bias::strap MAL   3 ol    {2}
     bias::gate  MAL  {0 3} [bias::at MAL 5] tl
     bias::gate  MAL  {1 2} [bias::at MAL 7] vrefl
+    bias::strap MO2  -6 vdda  [bias::every 0 12 2]
+    bias::strap MO2   5 tl    [bias::every 1 13 2]
+    bias::gate  MO2  [bias::every 0 12] [bias::at MO2 -6] vdda
 
     # P1 wiring
     bias::strap MP   -4 pg    {0 4}
@@ -691,13 +693,15 @@ proc draw_bias {} {
     bias::strap MBL  -6 vdda  {0 2 4 6}
     bias::strap MBL  -2 vrefl {1 3 5}
     bias::gate  MBL  [bias::every 0 5] [bias::at MBL -4] pg
-    bias::strap MO2  -6 vdda  {0 2}
-    bias::strap MO2  -1 tl    {1 3}
-    bias::gate  MO2  {0 1 2} [bias::at MO2 -1] tl
-    bias::strap MAHL  1 ah1   {0 4}
-    bias::strap MAHL -6 vdda  {1 3}
-    bias::strap MAHL  2 oh    {2}
-    bias::gate  MAHL {0 1 2 3} [bias::at MAHL 1] ah1
+    bias::strap MAHP  1 ah1   {0 4}
+    bias::strap MAHP -1 ah    {1 3}
+    bias::strap MAHP  2 oh    {2}
+    bias::gate  MAHP {0 3} [bias::at MAHP 6] th
+    bias::gate  MAHP {1 2} [bias::at MAHP 7] vrefh
+    bias::tie   MAH5  0
+    bias::strap MAH5 -6 vdda  [bias::every 0 8 2]
+    bias::strap MAH5 -1 ah    [bias::every 1 7 2]
+    bias::gate  MAH5 [bias::every 0 7] [bias::at MAH5 -4] pg
     bias::strap MALL  3 al1   {0 4}
     bias::strap MALL -6 vdda  {1 3}
     bias::strap MALL  4 ol    {2}
@@ -710,44 +714,44 @@ proc draw_bias {} {
     bias::tie   MS    2
     bias::gate  MS   {0 1} [bias::at MS 5] vss
 
-    # RA in six 12.1 um segments and RP in two of 12.35 um, alternated as
-    # D A A P A A P A A D. Both lengths have their heads between 6.12 and
+    # RA in eight 12.5 um segments and RP in two of 12.35 um, alternated as
+    # D A A P A A A A P A A D. Both lengths have their heads between 6.7 and
     # 8.1 um from the centre. The array is set 0.4 um in, so that its poly
     # implants stay east of x = 0.
     set xs {}
-    foreach i [bias::every 0 9] kind {D A A P A A P A A D} {
+    foreach i [bias::every 0 11] kind {D A A P A A A A P A A D} {
         set x [bias::snap [expr {$x0 + 0.4 + 0.9 * $i}]]
         lappend xs $x
-        set l [expr {$kind eq "P" ? 12.35 : 12.1}]
+        set l [expr {$kind eq "P" ? 12.35 : 12.5}]
         bias::place R$i sky130_fd_pr__res_high_po_0p35 $x $yr l $l guard 0
     }
-    set head [expr {$yr + 6.5}]
+    set head [expr {$yr + 7.35}]
     set high [expr {$yr + 7.7}]
     set low  [expr {$yr - 7.7}]
 
-    # RA from vg at 1 to vdda at 8
-    foreach {a b} {1 2 4 5 7 8} {
+    # RA from vg at 1 to vdda at 10, links over an RP segment on metal2
+    foreach {a b} {1 2 4 5 6 7 9 10} {
         bias::rect metal1 [lindex $xs $a] [expr {$yr - 8.0}] [lindex $xs $b] [expr {$yr - 6.3}]
     }
-    foreach {a b} {2 4 5 7} {
+    foreach {a b} {2 4 5 6 7 9} {
         bias::via1 [lindex $xs $a] $high
         bias::via1 [lindex $xs $b] $high
         bias::rect metal2 [lindex $xs $a] [expr {$high - 0.13}] [lindex $xs $b] [expr {$high + 0.13}]
     }
 
-    # RP from vss at 3 to sb at 6
+    # RP from vss at 3 to sb at 8
     bias::via1 [lindex $xs 3] $low
-    bias::via1 [lindex $xs 6] $low
-    bias::rect metal2 [lindex $xs 3] [expr {$low - 0.13}] [lindex $xs 6] [expr {$low + 0.13}]
+    bias::via1 [lindex $xs 8] $low
+    bias::rect metal2 [lindex $xs 3] [expr {$low - 0.13}] [lindex $xs 8] [expr {$low + 0.13}]
 
     # Dummies shorted end to end
-    foreach i {0 9} {
+    foreach i {0 11} {
         set x [lindex $xs $i]
         bias::rect metal1 [expr {$x - 0.16}] [expr {$yr - 8.0}] [expr {$x + 0.16}] [expr {$yr + 8.0}]
     }
 
     # Resistor ends to free N2 tracks
-    foreach {i net level} {1 vg 2  8 vdda 4  6 sb 3  0 vss -6  3 vss -6  9 vss -6} {
+    foreach {i net level} {1 vg 2  10 vdda 4  8 sb 3  0 vss -6  3 vss -6  11 vss -6} {
         set x [lindex $xs $i]
         set y [expr {$y2 + $level * $::bias::slot}]
         bias::rect metal1 [expr {$x - 0.16}] $head [expr {$x + 0.16}] [expr {$y - 0.16}]

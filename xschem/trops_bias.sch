@@ -14,19 +14,19 @@ T {two L 8 in series: L 20 has no valid ss model bin} 760 -310 0 0 0.2 0.2 {}
 T {pull-up of about 1 uA} 760 -190 0 0 0.2 0.2 {}
 T {W 10 like MT1: holds st near vss once started} 760 -70 0 0 0.2 0.2 {}
 T {pulls pg down while the core is off} 760 50 0 0 0.2 0.2 {}
-T {lifts vg to vdda - VT during the ramp} 760 170 0 0 0.2 0.2 {}
-T {L 72.6: PTAT drop from vdda} 1460 -310 0 0 0.2 0.2 {}
+T {L 4: lifts vg during the ramp, too weak to clamp the drop when hot} 760 170 0 0 0.2 0.2 {}
+T {L 100: PTAT drop from vdda} 1460 -310 0 0 0.2 0.2 {}
 T {W 17: 1.7 core currents through RA} 1460 -190 0 0 0.2 0.2 {}
 T {holds vg to vdda above a few MHz} 1460 -70 0 0 0.2 0.2 {}
-T {lvt W 60 L 4: VGS follows the NMOS corner} 1460 50 0 0 0.2 0.2 {}
+T {W 50 L 4: VGS follows the NMOS corner} 1460 50 0 0 0.2 0.2 {}
 T {W 70: follower bias, about 21 uA} 1460 170 0 0 0.2 0.2 {}
-T {lvt W 30 L 1: VSG follows the PMOS corner} 1460 290 0 0 0.2 0.2 {}
-T {W 30: diode bias, about 9 uA} 1460 410 0 0 0.2 0.2 {}
-T {lvt pair: keeps the tail clear of vss at slow} 2160 -310 0 0 0.2 0.2 {}
+T {lvt W 130 L 1, weak inversion: vrefl follows the NMOS corner and rises with temperature} 1460 290 0 0 0.2 0.2 {}
+T {W 9: diode bias, about 3 uA} 1460 410 0 0 0.2 0.2 {}
+T {W 20 pfet pair: takes vrefh down to 0.28 V, where an nfet pair starves its tail} 2160 -310 0 0 0.2 0.2 {}
 T {matched to MAH1} 2160 -190 0 0 0.2 0.2 {}
-T {lvt: oh must reach vrefh + VGS of MPH} 2160 -70 0 0 0.2 0.2 {}
+T {W 10 nfet mirror load, oh sits near ah1} 2160 -70 0 0 0.2 0.2 {}
 T {matched to MAH3} 2160 50 0 0 0.2 0.2 {}
-T {W 80: tail of about 24 uA, inside the power row at 1 MS/s} 2160 170 0 0 0.2 0.2 {}
+T {W 80 from pg: tail of about 12 uA} 2160 170 0 0 0.2 0.2 {}
 T {lvt W 200 L 0.5: sources the cells, about 0.2 mA} 2160 290 0 0 0.2 0.2 {}
 T {W 200: 60 uA, keeps MPH on without load} 2160 410 0 0 0.2 0.2 {}
 T {damps the loop} 2160 530 0 0 0.2 0.2 {}
@@ -40,10 +40,10 @@ T {W 60: 9 uA, keeps MPL on without load} 2860 410 0 0 0.2 0.2 {}
 T {damps the loop} 2860 530 0 0 0.2 0.2 {}
 T {eleven 30 um squares, about 20 pF to vdda} 3560 -310 0 0 0.2 0.2 {}
 T {eleven 30 um squares, about 20 pF to vdda} 4260 -310 0 0 0.2 0.2 {}
-T {th sits a PTAT drop and one lvt VGS below vdda, so it rises where the NMOS devices are fast. tl sits one lvt VSG below vdda.} 0 760 0 0 0.25 0.25 {}
+T {th sits a PTAT drop and one VGS below vdda, and tl one lvt VGS in weak inversion, so both rise where the NMOS devices are fast and tl rises with temperature.} 0 760 0 0 0.25 0.25 {}
 T {Two regulators copy th to vrefh and tl to vrefl. MPH sources the charge that the cells draw from vrefh, MPL sinks what they return to vrefl.} 0 790 0 0 0.25 0.25 {}
 T {Both outputs are decoupled to vdda, so that vrefh - vdda and vrefl - vdda hold through supply noise.} 0 820 0 0 0.25 0.25 {}
-T {pfet_01v8 needs a VSG near 1 V at these currents, more than the headroom, so the mirrors and MPL are lvt.} 0 850 0 0 0.25 0.25 {}
+T {pfet_01v8 needs a VSG near 1 V at these currents, more than the headroom, so the vrefl mirror and MPL are lvt.} 0 850 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1 L=1 W=20 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l1 lab=pg}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=pg}
@@ -88,12 +88,12 @@ C {devices/lab_pin.sym} 720 30 0 1 {name=l32 lab=pg}
 C {devices/lab_pin.sym} 680 60 0 0 {name=l33 lab=st}
 C {devices/lab_pin.sym} 720 90 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 720 60 0 1 {name=l35 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 180 0 0 {name=MS5 L=0.5 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 180 0 0 {name=MS5 L=4 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l36 lab=vdda}
 C {devices/lab_pin.sym} 680 180 0 0 {name=l37 lab=vdda}
 C {devices/lab_pin.sym} 720 210 0 1 {name=l38 lab=vg}
 C {devices/lab_pin.sym} 720 180 0 1 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -300 0 0 {name=RA L=72.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -300 0 0 {name=RA L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 -330 0 1 {name=l40 lab=vdda}
 C {devices/lab_pin.sym} 1400 -270 0 1 {name=l41 lab=vg}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l42 lab=vss}
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 1420 -180 0 1 {name=l46 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -60 0 0 {name=CG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -90 0 1 {name=l47 lab=vg}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l48 lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 60 0 0 {name=MO1 L=4 W=60 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 60 0 0 {name=MO1 L=4 W=50 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l49 lab=vdda}
 C {devices/lab_pin.sym} 1380 60 0 0 {name=l50 lab=vg}
 C {devices/lab_pin.sym} 1420 90 0 1 {name=l51 lab=th}
@@ -115,41 +115,41 @@ C {devices/lab_pin.sym} 1420 150 0 1 {name=l53 lab=th}
 C {devices/lab_pin.sym} 1380 180 0 0 {name=l54 lab=ng}
 C {devices/lab_pin.sym} 1420 210 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1420 180 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 300 0 0 {name=MO2 L=1 W=30 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 300 0 0 {name=MO2 L=1 W=130 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l57 lab=tl}
-C {devices/lab_pin.sym} 1380 300 0 0 {name=l58 lab=tl}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=l58 lab=vdda}
 C {devices/lab_pin.sym} 1420 270 0 1 {name=l59 lab=vdda}
-C {devices/lab_pin.sym} 1420 300 0 1 {name=l60 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 420 0 0 {name=ML L=1 W=30 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 300 0 1 {name=l60 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 420 0 0 {name=ML L=1 W=9 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 390 0 1 {name=l61 lab=tl}
 C {devices/lab_pin.sym} 1380 420 0 0 {name=l62 lab=ng}
 C {devices/lab_pin.sym} 1420 450 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1420 420 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -300 0 0 {name=MAH1 L=1 W=10 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -330 0 1 {name=l65 lab=ah1}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=MAH1 L=1 W=20 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -330 0 1 {name=l65 lab=ah}
 C {devices/lab_pin.sym} 2080 -300 0 0 {name=l66 lab=th}
-C {devices/lab_pin.sym} 2120 -270 0 1 {name=l67 lab=ah}
-C {devices/lab_pin.sym} 2120 -300 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -180 0 0 {name=MAH2 L=1 W=10 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -210 0 1 {name=l69 lab=oh}
+C {devices/lab_pin.sym} 2120 -270 0 1 {name=l67 lab=ah1}
+C {devices/lab_pin.sym} 2120 -300 0 1 {name=l68 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -180 0 0 {name=MAH2 L=1 W=20 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -210 0 1 {name=l69 lab=ah}
 C {devices/lab_pin.sym} 2080 -180 0 0 {name=l70 lab=vrefh}
-C {devices/lab_pin.sym} 2120 -150 0 1 {name=l71 lab=ah}
-C {devices/lab_pin.sym} 2120 -180 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -60 0 0 {name=MAH3 L=1 W=20 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=l73 lab=ah1}
+C {devices/lab_pin.sym} 2120 -150 0 1 {name=l71 lab=oh}
+C {devices/lab_pin.sym} 2120 -180 0 1 {name=l72 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -60 0 0 {name=MAH3 L=1 W=10 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -90 0 1 {name=l73 lab=ah1}
 C {devices/lab_pin.sym} 2080 -60 0 0 {name=l74 lab=ah1}
-C {devices/lab_pin.sym} 2120 -90 0 1 {name=l75 lab=vdda}
-C {devices/lab_pin.sym} 2120 -60 0 1 {name=l76 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 60 0 0 {name=MAH4 L=1 W=20 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 90 0 1 {name=l77 lab=oh}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 2120 -60 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 60 0 0 {name=MAH4 L=1 W=10 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l77 lab=oh}
 C {devices/lab_pin.sym} 2080 60 0 0 {name=l78 lab=ah1}
-C {devices/lab_pin.sym} 2120 30 0 1 {name=l79 lab=vdda}
-C {devices/lab_pin.sym} 2120 60 0 1 {name=l80 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 180 0 0 {name=MAH5 L=1 W=80 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 150 0 1 {name=l81 lab=ah}
-C {devices/lab_pin.sym} 2080 180 0 0 {name=l82 lab=ng}
-C {devices/lab_pin.sym} 2120 210 0 1 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 2120 180 0 1 {name=l84 lab=vss}
+C {devices/lab_pin.sym} 2120 90 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 2120 60 0 1 {name=l80 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 180 0 0 {name=MAH5 L=1 W=80 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 150 0 1 {name=l81 lab=vdda}
+C {devices/lab_pin.sym} 2080 180 0 0 {name=l82 lab=pg}
+C {devices/lab_pin.sym} 2120 210 0 1 {name=l83 lab=ah}
+C {devices/lab_pin.sym} 2120 180 0 1 {name=l84 lab=vdda}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 300 0 0 {name=MPH L=0.5 W=200 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 270 0 1 {name=l85 lab=vdda}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l86 lab=oh}

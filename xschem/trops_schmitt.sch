@@ -7,14 +7,14 @@ E {}
 T {trops_schmitt.sch  modified Schmitt inverter of the delay cell} -200 -320 0 0 0.4 0.4 {}
 T {W 12: wide pull-up stack, low vt mismatch and a fast rising output} 40 -200 0 0 0.2 0.2 {}
 T {W 12: equal to MP1, both in the pull-up path} 40 -70 0 0 0.2 0.2 {}
-T {W 6: above MN1, wide enough that MN1 sets the falling trip} 40 40 0 0 0.2 0.2 {}
-T {W 5: pull-down against MNF, vrefh sets the high threshold} 40 170 0 0 0.2 0.2 {}
+T {lvt W 6: low VT, so vrefh sits higher for the same high trip} 40 40 0 0 0.2 0.2 {}
+T {W 4.2 L 0.3: weak against MNF, which flattens the shrink over temperature at fast and slow} 40 170 0 0 0.2 0.2 {}
 T {W 18: strong, so vrefl holds np through the rising edge} 240 -110 0 0 0.2 0.2 {}
 T {W 18: holds nn at vrefh, which sets the shrink and its tempco} 240 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MP1 L=0.15 W=12 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP2 L=0.15 W=12 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MN2 L=0.15 W=6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MN1 L=0.15 W=5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=MN2 L=0.15 W=6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MN1 L=0.3 W=4.2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -90 0 0 {name=MPF L=0.15 W=18 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 90 0 0 {name=MNF L=0.15 W=18 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l1 lab=vdda}

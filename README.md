@@ -22,9 +22,9 @@ The blocks are listed in the table below.
 
 | Block | View | Contents |
 |---|---|---|
-| trops_schmitt | xschem | modified Schmitt inverter, feedback devices on `vrefh` and `vrefl` |
+| trops_schmitt | xschem | modified Schmitt inverter, feedback devices on `vrefh` and `vrefl`, bottom NMOS weak against the `vrefh` feedback device and upper NMOS lvt |
 | trops_cell | xschem | wide Schmitt inverter, four large L 0.5 stages that carry the loop delay, output inverter, tap buffer |
-| trops_bias | xschem | self-biased PTAT core with start-up, process-tracking targets for `vrefh` (lvt NMOS follower) and `vrefl` (lvt PMOS diode), each copied by a regulator that sources and sinks, 20 pF to `vdda` on each |
+| trops_bias | xschem | self-biased PTAT core with start-up, targets for `vrefh` (NMOS follower a PTAT drop below `vdda`) and `vrefl` (lvt NMOS diode in weak inversion), both following the NMOS corner, each copied by a regulator that sources and sinks (PMOS input pair for `vrefh`), 20 pF to `vdda` on each |
 | trops_gate | xschem | 0.4 ns stretch, injection and busy latches, 112-stage delay on a filtered supply with copies of a cell's slow and output stages, over-range latch set also while the stretched pulse is injected |
 | trops_flop | xschem | flip-flop set and reset by identical one-shots on the rising edges of its two inputs |
 | trops_line_a, trops_line_b | SPICE, Magic layout | eight cells each with a dummy cell at each end, line A with the reference; both drawn (doc/layout.rst) |
