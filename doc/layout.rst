@@ -178,4 +178,6 @@ skew_slow   47.19               12.81         48.89               11.11         
 The drawn deck reads line A 0.7 to 1.1 ps under the converter's lsb deck,
 which also hangs its driver and load cells on the reference and drives line
 A from a cell's output stage where the drawn deck has a source with linear
-edges.
+edges. The drawn deck keeps its figure at half the step limit: 46.791 ps at
+5 ps and 46.792 ps at 2.5 ps at tt (``--at step_limit=2.5e-12``, same
+day).
