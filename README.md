@@ -44,7 +44,7 @@ The converter holds the wide delay cell, the short input gate and the regulated 
 | Loop delay (ns) | at least 11 | 15.65 | 18.90 | 12.05 | – | – |
 | End-point INL of the mean codes, 0.5 to 9.5 ns (LSB) | at most 1 | 0.438 | – | – | – | – |
 | Failed 0.5 and 9.5 ns conversions at 1 MS/s | 0 | 0 | 0 | 0 | – | – |
-| Power at 1 MS/s, full scale (mW) | at most 1 | 0.971 | – | – | – | – |
+| Power of trops_core (`vdda` and `vdd`, trops_logic not included) at 1 MS/s, full scale (mW) | at most 1 | 0.971 | – | – | – | – |
 | Code shift of 4 ns under the aggressors (LSB) | at most 2 | 0 | 0 | 0 | 0 | 0 |
 | Wrong flip-flop states with a set edge during reset (own row) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Gate width change with mismatch, sigma of ten samples (ps, own row) | at most 3 | 1.98 | – | – | – | – |
@@ -64,7 +64,7 @@ Line B is now drawn as well, and the drawn lines' own configuration runs a deck 
 
 ![Line A with its reference as drawn in Magic](doc/trops_line_a.png)
 
-With both lines drawn and extracted in every deck that holds them, the clean-clone `.ci/run` of commit 5e7653b (464.0 CPU minutes, 78.7 minutes on 8 cores) gave the figures below. The green clean-clone `.ci/run` of commit 22236e9 (SIGNOFF PASS for the drawn lines, SIGNOFF OPEN for the converter, 701.0 CPU minutes and 110 minutes on a slower host) read the same figures within 0.01 in every row of the table, and 20.64 ns for the loop at slow. It failed on two rows that later commits mend: the drawn lines' own lsb row, which stopped because its deck uses no `vdd` and the row gave no reason for it, and the loop deck at slow, whose narrow pulse died in cell 1 (design failure 27). The loop delay at slow comes from `signoff sim signoff/trops.toml loop --corner slow` on commit 41f1b73. The other rows of the table above read as follows: end-point INL 0.312 LSB at tt (mean codes 14, 69.5, 124.5, 179.75 and 234.75), no failed conversion at tt, slow and fast, power 0.993 mW at tt, 0.7% under its limit, no wrong flip-flop state, gate width change sigma 1.89 ps, mismatch LSB 41.4 to 53.5 ps, cell spread 1.88 to 5.22 ps (missed in five samples).
+With both lines drawn and extracted in every deck that holds them, the clean-clone `.ci/run` of commit 5e7653b (464.0 CPU minutes, 78.7 minutes on 8 cores) gave the figures below. The green clean-clone `.ci/run` of commit 22236e9 (SIGNOFF PASS for the drawn lines, SIGNOFF OPEN for the converter, 701.0 CPU minutes and 110 minutes on a slower host) read the same figures within 0.01 in every row of the table, and 20.64 ns for the loop at slow. It failed on two rows that later commits mend: the drawn lines' own lsb row, which stopped because its deck uses no `vdd` and the row gave no reason for it, and the loop deck at slow, whose narrow pulse died in cell 1 (design failure 27). The loop delay at slow comes from `signoff sim signoff/trops.toml loop --corner slow` on commit 41f1b73. The other rows of the table above read as follows: end-point INL 0.312 LSB at tt (mean codes 14, 69.5, 124.5, 179.75 and 234.75), no failed conversion at tt, slow and fast, power of trops_core (`vdda` and `vdd`, trops_logic not included) 0.993 mW at tt, 0.7% under its limit, no wrong flip-flop state, gate width change sigma 1.89 ps, mismatch LSB 41.4 to 53.5 ps, cell spread 1.88 to 5.22 ps (missed in five samples).
 
 | Row, lines A and B extracted | Limit | tt | slow | fast | skew_fast | skew_slow |
 |---|---|---|---|---|---|---|
