@@ -77,6 +77,10 @@ vrst rst_n_a 0 pwl(0 0 3.5n 0 3.6n {vdd})
 
 * The self-biased reference leaves the operating point ill-conditioned once
 * line A is extracted, and at fast the loop and convert decks found none.
-* These guesses near its outputs, about 0.43 and 0.68 of vdda over the
-* corners, only start the search.
+* These guesses, 0.43 and 0.68 of vdda, were set near the outputs of an
+* earlier reference; the present one gives vrefh at 0.23 of vdda at tt and
+* 100 C and 0.32 at fast and -20 C, and vrefl near 0.70. They only start the
+* search. They stay as they are, because the search is so ill-conditioned at
+* fast that a change of iteration limits alone flips its outcome (design
+* failure 29).
 .nodeset v(xcore.vrefh)={0.43*vdda} v(xcore.vrefl)={0.68*vdda}

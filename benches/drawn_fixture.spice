@@ -60,6 +60,7 @@ ctap16 d16 vss {c_tap_ff*1e-15}
 cw_mid la_out vss 1.5f
 cout   lb_out vss {c_out_ff*1e-15}
 
-* As in the converter's fixtures, guesses near the reference's outputs start
-* the operating-point search of the extracted line.
+* As in the converter's fixtures, the same guesses start the operating-point
+* search of the extracted line (0.43 and 0.68 of vdda, set for an earlier
+* reference; design failure 29).
 .nodeset v(vrefh)={0.43*vdda} v(vrefl)={0.68*vdda}

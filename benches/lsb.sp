@@ -14,6 +14,12 @@ TROPS lsb: shrink per cell of line A under a full-scale pulse train
 
 .control
 set num_threads=1
+* Should gmin and source stepping fail, the operating point comes from a
+* transient in which every source ramps up over 2 us and settles by 10 us,
+* as at power-up, so that the reference starts through its start-up branch.
+* The fallback without the ramp converged or failed at fast with a change of
+* the iteration limits alone (hand runs of the operating point, 2026-12-26).
+optran 1 1 1 100n 10u 2u
 
 * Every measure starts negative, and a failed one keeps that value, so the run
 * quits with an error instead of printing it.

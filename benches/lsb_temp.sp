@@ -14,6 +14,12 @@ TROPS lsb_temp: LSB of line A under load from -20 to 100 C
 
 .control
 set num_threads=1
+* Should gmin and source stepping fail, the operating point comes from a
+* transient in which every source ramps up over 2 us and settles by 10 us,
+* as at power-up, so that the reference starts through its start-up branch.
+* The fallback without the ramp converged or failed at fast with a change of
+* the iteration limits alone (hand runs of the operating point, 2026-12-26).
+optran 1 1 1 100n 10u 2u
 
 * The sweep's vectors are made before the first run, in the plot that every
 * run can read.

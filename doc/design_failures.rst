@@ -543,3 +543,39 @@ Lines A and B were drawn and extracted again. The lsb bench then reads
 at skew_slow, 38.48 to 45.59 ps at 100 C and 1.7 V and 44.54 to 47.96 ps at
 100 C and 1.9 V (``signoff sim signoff/trops.toml lsb --corner
 tt,slow,fast`` and ``--corner skew_fast,skew_slow``, 2026-12-26).
+
+29 A converter row failed in CI without its name in the output kept
+===================================================================
+
+The project's CI of commit c4cbeee ended with SIGNOFF FAIL on the spec
+check after 87 minutes, and the part of its output that was kept names no
+row. Runs of the same commit on this machine met every row that is not
+pending: the benches of an interrupted clean-clone ``.ci/run`` (lsb at its
+eleven points, lsb_temp, lsb_supply, ref_startup, flop_reset, loop,
+mismatch and convert at every corner of their rows), and ``signoff sim``
+of transfer at tt and supply_noise at the five corners. What failed in CI
+is therefore not known.
+
+The likeliest cause is the operating point. The lsb, lsb_temp,
+lsb_supply, mismatch and convert decks reach theirs at some corners or
+samples only
+through ngspice's transient fallback, after gmin and source stepping fail.
+In hand runs of the lsb deck's operating point at fast, raising the
+iteration limits (``itl1`` and ``itl6`` 1000) or the gmin and source steps
+(100 each) made that fallback fail with a singular matrix, so a small
+numerical difference between hosts can decide it. The CI of commit c10b472
+failed on decks that found no operating point (design failure 24).
+
+Fix, for the decks on the line fixture (lsb, lsb_temp and lsb_supply): the
+fallback ramps every source up over 2 us and settles by 10 us, as at
+power-up (``optran 1 1 1 100n 10u 2u``). It converged in all eight hand
+runs: tt, slow, skew_fast, skew_slow and fast at 100 C and 1.7 V with the
+deck's settings, and fast with them and with each of the two changes. The
+whole-converter, loop and mismatch decks keep their settings. Hand runs of
+their operating point outside the decks did not converge where the decks
+themselves do, so no change to them could be judged there. The guesses
+``.nodeset`` sets on ``vrefh`` and ``vrefl`` (0.43 and 0.68 of ``vdda``)
+were set for an earlier reference. The present one gives ``vrefh`` at 0.23
+of ``vdda`` at tt and 100 C and 0.32 at fast and -20 C, and ``vrefl`` near
+0.70. They stay, because a change of them can flip
+the search as the iteration limits did.
