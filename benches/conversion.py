@@ -20,7 +20,9 @@ STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # replaces the limit there. At 100 ps the Icarus shim reported a time
 # reversal. The 1 Gohm shunt and the gmin of 1e-10 S let the operating point
 # of the extracted line converge at fast and skew_fast (design failure 24).
-STEP_OPTIONS = "option klu\noption rshunt=1e9\noption gmin=1e-10"
+# The last option sets the operating-point fallback of the convert deck, a
+# transient of 2 us in steps of at most 10 ns (design failure 29).
+STEP_OPTIONS = "option klu\noption rshunt=1e9\noption gmin=1e-10\noptran 1 1 1 10n 2u 0"
 STEP_LIMIT = "5p"
 STEP_LIMIT_FORM = re.compile(r"^\d+(\.\d+)?[pn]$")
 

@@ -553,10 +553,14 @@ row. Runs of the same commit on this machine met every row that is not
 pending: the benches of an interrupted clean-clone ``.ci/run`` (lsb at its
 eleven points, lsb_temp, lsb_supply, ref_startup, flop_reset, loop,
 mismatch and convert at every corner of their rows), and ``signoff sim``
-of transfer at tt and supply_noise at the five corners. What failed in CI
-is therefore not known.
+of transfer at tt and supply_noise at the five corners. The clean-clone
+``.ci/run`` of commit 67e7787, whose decks of the converter are those of
+c4cbeee, then failed on function_corners here: the convert deck at fast
+found no operating point (gmin stepping, source stepping and the
+transient fallback all failed), where the run before had found one through
+the fallback.
 
-The likeliest cause is the operating point. The lsb, lsb_temp,
+The cause is the operating point. The lsb, lsb_temp,
 lsb_supply, mismatch and convert decks reach theirs at some corners or
 samples only
 through ngspice's transient fallback, after gmin and source stepping fail.
@@ -571,9 +575,17 @@ fallback ramps every source up over 2 us and settles by 10 us, as at
 power-up (``optran 1 1 1 100n 10u 2u``). It converged in all eight hand
 runs: tt, slow, skew_fast, skew_slow and fast at 100 C and 1.7 V with the
 deck's settings, and fast with them and with each of the two changes. The
-whole-converter, loop and mismatch decks keep their settings. Hand runs of
-their operating point outside the decks did not converge where the decks
-themselves do, so no change to them could be judged there. The guesses
+convert deck and the frames of the command benches (transfer, supply_noise
+and the others that write their decks with benches/conversion.py) take a
+finer fallback, a transient of 2 us in steps of at most 10 ns (``optran 1
+1 1 10n 2u 0``). The convert deck of that CI run at fast, cut to 1 ns, fails
+as in CI with its own settings and converges with this fallback, also with
+the iteration limits or the gmin and source steps raised as above; with
+the 2 us ramp of the line decks it still failed. At tt and slow it
+converges by gmin stepping, as before. The loop and mismatch decks keep
+their settings: hand runs of their operating point outside the decks did
+not converge where the decks themselves do, so no change to them could be
+judged there. The guesses
 ``.nodeset`` sets on ``vrefh`` and ``vrefl`` (0.43 and 0.68 of ``vdda``)
 were set for an earlier reference. The present one gives ``vrefh`` at 0.23
 of ``vdda`` at tt and 100 C and 0.32 at fast and -20 C, and ``vrefl`` near
