@@ -32,9 +32,9 @@ option rshunt=1e9
 option gmin=1e-10
 * Should gmin and source stepping fail, the operating point comes from a
 * transient of 2 us in steps of at most 10 ns. ngspice's own fallback of 10 us
-* in 100 ns steps failed at fast in the clean-clone CI of commit 67e7787, and
-* the finer one converged there, also with the iteration limits or the gmin
-* and source steps raised (design failure 29).
+* in 100 ns steps failed at fast in the clean-clone CI of commit 67e7787. On
+* that run's deck the finer one converged by hand, also with the iteration
+* limits or the gmin and source steps raised (design failure 29).
 optran 1 1 1 10n 2u 0
 * The run ends when the second frame's done has fallen with valid high, since
 * nothing follows it. The second frame's start clears valid at 1.0075 us.

@@ -252,3 +252,14 @@ wall time on 8 cores, with nothing else running. Its transfer frames took
 about 1.5 times slower in that run; the figures of a run on this machine
 vary by that much. That run is within 10 minutes of the 120 minutes that CI
 may take on 8 cores.
+
+The cell and reference of design failure 28 and the two rows of the lsb
+bench at 100 C (six more lsb runs) raised the total again. The clean-clone
+``.ci/run`` of commit 67e7787 printed 734.7 CPU minutes and 98 minutes 43
+seconds of wall time on 8 cores, with nothing else running for all but its
+last minutes. Its transfer frames took 151.4 CPU minutes and its
+supply-noise frames 196.8, which leaves 386.5 for the decks, the drawn
+lines' configuration and the build. It failed on the convert deck at fast,
+which found no operating point (design failure 29).
+The clean-clone ``.ci/run`` of commit 031c158, which mends that deck, had
+not ended when this was written, so its total is not known.

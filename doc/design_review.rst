@@ -9,7 +9,10 @@ The plan was reviewed before design work by working concrete cases through
 it. Ten findings (R1 to R10) were folded into the plan, and a second reading
 added the case C1. R11 to R26 came from the plan's second review and R27 to R34 from its third,
 and their rows give where each stands with the new blocks in the converter. The table below gives each failing case, its severity, the
-fix, the run that covers it and the present result on the schematic. A run
+fix, the run that covers it and the present result, on the converter with
+lines A and B extracted and from the clean-clone CI of commit 67e7787 (the
+convert deck at fast from that of commit 031c158, design failure 29) unless
+the row names another run. A run
 named as ``BENCH CORNER`` is ``signoff sim signoff/trops.toml BENCH --corner
 CORNER``, and every bench also runs in CI at the corners of its row.
 
@@ -46,26 +49,26 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - medium
      - Four offsets a quarter LSB apart, mean codes.
      - transfer tt
-     - INL 0.625 LSB of the mean codes, limit 1 LSB.
+     - INL 0.125 LSB of the mean codes, limit 1 LSB.
    * - R4
      - Johnson table written q1 first on a q[8:1] port.
      - high
      - Table and decoder in port order.
      - transfer tt
-     - Mean codes rise by 47.5, 47.5, 46.75 and 47.0 codes per 2.25 ns.
+     - Mean codes rise by 50.25, 50.5, 50.25 and 50.25 codes per 2.25 ns.
    * - R5
      - 0.5 ns dies in cell 1 at slow.
      - high
      - Fixed stretch of about 0.4 ns in the gate.
      - convert slow, lsb
-     - 0.5 ns gives code 13 at tt, 9 at slow and 21 at fast.
+     - 0.5 ns gives code 10 at tt, 13 at slow and 11 at fast.
    * - R6
      - Gate stages erode the narrow pulses of the last lap.
      - high
      - 260 balanced inverters, each passing half the cells' minimum width.
      - loop at every corner
-     - Largest gate width change 2.63 ps at fast and -3.17 ps at slow,
-       against a budget of 2 ps, so over budget at both extreme corners.
+     - Largest gate width change +4.31, +3.84 and +1.31 ps at tt, slow and fast, against a
+       budget of 2 ps.
    * - R7
      - Gate and cell 1 mismatch in the lap bin exceed the DNL budget.
      - medium
@@ -74,17 +77,19 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - linearity, mismatch tt
      - The linearity bench and the model are not built yet. The mismatch
        deck reads the lap bin's parts in the running loop over ten samples
-       at tt: with the new blocks the gate's width change has 1.96 ps sigma
-       against 3 ps (met), and the shrinks of cells 2 to 8 spread by 3.22 to
-       5.72 ps sigma within a sample against 3.5 ps (cell_spread, pending).
+       at tt: the gate's width change has 2.07 ps sigma against 3 ps
+       (met), and the shrinks of cells 2 to 8 spread by 2.13 to 4.26 ps sigma
+       within a sample against 3.5 ps (cell_spread, pending).
    * - R8
      - LSB at fast falls below 28 ps.
      - high
      - Budget of 0.80 to 1.35 of typical. Reference and ratios chosen over
        corners and temperature together.
      - lsb at every corner
-     - 47.6 ps at tt, 29.0 ps at fast, 75.1 ps at slow. Slow misses the
-       60 ps limit and is open.
+     - Met. 47.54 ps at tt, 46.07 ps at fast and 43.34 ps at slow, 0.91 to 0.97
+       of typical. Over the twelve crossings of tt, slow and fast with 1.7
+       and 1.9 V and -20 and 100 C the lsb bench reads 38.48 to 53.30 ps
+       (signoff sim with ``--at``, commit c4cbeee, the same circuit).
    * - R9
      - An over-range pulse reads as a valid code, a held one never ends.
      - high
@@ -96,27 +101,25 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - medium
      - Follower outputs near 300 ohm. LSB taken under a full-scale train.
      - lsb at every corner
-     - Last shrink within 0.13% of the first at tt and 0.02% at fast,
-       budget 1%.
+     - Open. The shrink of the last pulse of a full-scale train differs
+       from that of the first by -0.7 to +6.6% at the five corners, budget 1%.
    * - C1
      - A wide pulse holds flip-flop 8 in reset at its next set edge, so two
        laps are lost at fast.
      - high
      - Reset on the rising edge of the reset tap through a one-shot.
      - flop_reset at every corner, convert fast, fault level_reset
-     - No wrong state at any corner. At fast, 9.5 ns converts to 326 and
-       0.5 ns to 21, 29.5 ps a code against the 29.0 ps LSB, so no lap is
+     - No wrong state at any corner. At fast, 9.5 ns converts to 207 and
+       0.5 ns to 11, 45.9 ps a code against the 46.07 ps LSB, so no lap is
        lost. The fault level_reset restores a level reset and fails the row.
    * - R11
      - The LSB leaves its window at slow (75.1 ps against 60).
      - high
      - Wide cell and a reference that follows process.
      - lsb at every corner, vrefh_sweep
-     - Met on the schematic in its own deck. The wide cell with the regulated
-       tracking reference gives 47.7, 52.5, 32.8, 41.2 and 54.7 ps at
-       tt, slow, fast, skew_fast and skew_slow (lsb, 5 ps,
-       doc/corners.rst section 3), inside 28 to 60 ps but over the 32 to
-       52 ps budget at slow and skew_slow.
+     - Met. The wide cell with the regulated tracking reference gives
+       47.54, 43.34, 46.07, 46.49 and 48.33 ps at tt, slow, fast, skew_fast and skew_slow (lsb),
+       inside 28 to 60 ps and the 32 to 52 ps budget.
    * - R12
      - The first-cut cell saturates near 32 ps at fast.
      - high
@@ -136,23 +139,22 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - medium
      - Last shrink of a train within 0.5% of the first.
      - lsb at every corner
-     - Open. The regulated reference drifts +3.7 to +10.5% within a train over
-       the five corners, against 0.5% (lsb, doc/corners.rst section 3).
+     - Open. The regulated reference drifts -0.7 to +6.6% within a train over
+       the five corners, against 0.5% (lsb).
    * - R15
      - CI does not fit a two-core machine.
      - high
      - 2 CPU minutes a frame, 200 CPU minutes a run.
      - .ci/run
-     - Open. The clean-clone CI of commit c8f8545 took 546.2 CPU minutes and 85.7 minutes of wall time on 8 cores, so a two-core machine would need about 4.5 hours. make framecost on the new converter gave 2.32, 5.33 and 10.46 CPU minutes for 0.5, 4 and 9.5 ns on a nearly idle machine, a mean of 6.04 against 2 (doc/cpu_budget.rst section 1).
+     - Open. The clean-clone CI of commit 67e7787 took 734.7 CPU minutes and 98.7 minutes of wall time on 8 cores, so a two-core machine would need about 6 hours. make framecost on the new converter gave 2.32, 5.33 and 10.46 CPU minutes for 0.5, 4 and 9.5 ns on a nearly idle machine, a mean of 6.04 against 2 (doc/cpu_budget.rst section 1).
    * - R16
      - The gate's width change is over budget at both extreme corners.
      - medium
      - Short gate of large stages, mismatch run.
      - loop at every corner, gate_mismatch
-     - Partly met. The short gate (320 transistors) gives 1.85 ps sigma over
-       ten samples (gate_mismatch, met) and a systematic change of
-       +3.41, +3.70 and +1.92 ps at tt, slow and fast, over the 2 ps
-       budget at tt and slow (loop, doc/corners.rst section 4.1, design
+     - Partly met. The short gate (320 transistors) gives 2.07 ps sigma over
+       ten samples (gate_mismatch, met) and a systematic change of up to
+       +4.31, +3.84 and +1.31 ps at tt, slow and fast against the 2 ps budget (loop, design
        failure 15).
    * - R17
      - The narrowest tap pulse is a runt.
@@ -165,8 +167,8 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - high
      - Skewed corners in the limits, reference that follows the skew.
      - lsb and lsb_supply at five corners
-     - Met for the LSB on the schematic, 41.2 ps at skew_fast and 54.7 ps at
-       skew_slow (lsb).
+     - Met for the LSB, 46.49 ps at skew_fast and 48.33 ps at skew_slow
+       (lsb).
    * - R19
      - The lsb deck reads more than the converter's cells shrink.
      - medium
@@ -260,13 +262,10 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - high
      - The deck searches the minimum width.
      - lsb at five corners
-     - Fixed. The minimum width is 321, 382, 242, 275 and 345 ps at tt, slow,
-       fast, skew_fast and skew_slow, so 0.9 ns after the 0.4 ns stretch
-       lies well above it and the stretch stays. A 0.5 ns pulse converts
-       to code 14 with ``valid`` high at slow (convert deck, clean-clone CI
-       of commit c8f8545) and to code 11 at skew_slow (``TROPS_WIDTH_NS=0.5
-       signoff sim signoff/trops.toml conversion --corner skew_slow``,
-       commit 8117cf5).
+     - Fixed. The minimum width is 376, 403, 304, 329 and 382 ps at tt, slow, fast, skew_fast
+       and skew_slow (lsb), so 0.9 ns after the 0.4 ns stretch lies well
+       above it and the stretch stays. A 0.5 ns pulse converts to code 13
+       with ``valid`` high at slow (convert deck).
    * - R30
      - Cycle counts re-derived for a faster clock overflow the logic's
        counters.
@@ -282,46 +281,40 @@ CORNER``, and every bench also runs in CI at the corners of its row.
      - Regulated outputs that source and sink, trains at the corner's own loop
        period.
      - lsb at five corners
-     - Open. The drift fell from -14.4 to +8.2% to +3.7 to +10.5% (design
-       failure 16), over the 0.5% budget.
+     - Open. The drift is -0.7 to +6.6% at the five corners and -3.5 to -1.2% at 100 C
+       (lsb), over the 0.5% budget.
    * - R32
      - The first attempt sits on the limits.
      - high
-     - Second attempt with regulated outputs and a larger PTAT drop.
-     - lsb at five corners, lsb_temp tt
-     - Improved. The ratio of the largest to the smallest corner fell from 1.78
-       to 1.67, fast rose from 29.9 to 32.8 ps, and lsb_temp reads 5.21%
-       at tt (met, the 3% stretch row is missed). Not yet run at 2.5 ps.
-       The drawn line first read 61.5 ps at tt and, with narrow fingers,
-       69.1 ps at skew_slow (design failures 21 and 22). With every finger
-       in its schematic bin and the output inverter at 4.3 / 2.1 um the
-       extracted line reads 32.8 to 54.9 ps, 4.8 ps from a limit at fast
-       and 5.1 ps at skew_slow (doc/layout.rst section 5). With line B
-       drawn, the drawn lines' own deck reads line A at 31.9 to 52.8 ps,
-       3.9 ps from a limit at fast.
+     - Second attempt with regulated outputs and a larger PTAT drop; weak
+       MN1, lvt MN2 and targets that follow the NMOS corner (design
+       failure 28).
+     - lsb at five corners and at 100 C, lsb_temp tt
+     - Met. The LSB reads 47.54, 43.34, 46.07, 46.49 and 48.33 ps at the five corners, the ratio of the
+       largest to the smallest is 1.12, and lsb_temp reads 2.32% at tt (the
+       3% stretch met). The drawn lines' own deck reads line A at 46.79, 42.26, 45.27, 45.79 and 47.19 ps
+       (doc/layout.rst section 5).
    * - R33
      - A faster clock alone does not bring CI to 200 CPU minutes.
      - high
      - CPU table rebuilt on the new circuit.
      - .ci/run
-     - Open. The clean-clone CI of commit c8f8545 took 546.2 CPU minutes
-       and 85.7 minutes on 8 cores. doc/cpu_budget.rst section 3 splits it
-       over the benches, 312 minutes of it in the transfer and supply-noise
-       frames.
+     - Open. The clean-clone CI of commit 67e7787 took 734.7 CPU minutes
+       and 98.7 minutes on 8 cores, 348.2 of them in the transfer and
+       supply-noise frames (doc/cpu_budget.rst section 3).
    * - R34
      - The wide cell spends most of the power budget.
      - medium
      - Power measured in the convert deck.
      - convert tt
-     - Met. 0.971 mW at tt over the full-scale frame at 1 MS/s, with the
-       regulator tails cut to 24 uA (clean-clone CI of commit c8f8545,
-       design failure 19).
+     - Met. 0.902 mW at tt from ``vdda`` and ``vdd`` of trops_core over the
+       full-scale frame at 1 MS/s; trops_logic is not in the deck.
 
 2 Own rows
 ==========
 
 Rows of the project's own configurations keep cases of the review. The
-table below gives their results on the schematic. reset_edge and the three
+table below gives their results. reset_edge and the three
 mismatch rows run in CI (signoff/trops.toml). boundary_steps and
 overrange_flagged hold at every corner in benches/recorded.toml, which
 ``make recorded`` runs outside CI because their 28 frames at each corner do
@@ -331,11 +324,11 @@ not fit the CPU budget (doc/cpu_budget.rst).
 Row                Case                                             Corners      Result
 =================  ===============================================  ===========  ==========================
 reset_edge         C1, set edge while the reset tap is high         all five     0 wrong states
-cell_spread        R7, spread of cells 2 to 8 in one sample         tt, 10       3.22 to 5.72 ps sigma,
+cell_spread        R7, spread of cells 2 to 8 in one sample         tt, 10       2.13 to 4.26 ps sigma,
                                                                     samples      missed (limit 3.5)
-mismatch_lsb       R7, LSB of each sample                           tt, 10       44.1 to 52.8 ps
+mismatch_lsb       R7, LSB of each sample                           tt, 10       41.0 to 56.1 ps
                                                                     samples
-gate_mismatch      R7 and R16, sigma of the gate's width change     tt, 10       1.96 ps
+gate_mismatch      R7 and R16, sigma of the gate's width change     tt, 10       2.07 ps
                                                                     samples
 boundary_steps     R1 and R6, quarter-LSB steps across fine codes   all five     0 bad steps at tt on the
                    7 to 9 (codes 23 to 25) and the wrap to code 32               first cut, not run on the
@@ -344,9 +337,8 @@ overrange_flagged  R9 and R25, 13 ns, 35 ns and held pulses, and    all five    
                    the loop period minus 0.2 ns and plus 0.5 ns                  corners not run
 =================  ===============================================  ===========  ==========================
 
-The mismatch figures come from ``signoff sim signoff/trops.toml mismatch
---corner tt --samples 10`` (seeds 1 to 10) on the new blocks, before the
-regulator tails were cut. The boundary figures come from ``make recorded
+The mismatch figures come from the clean-clone CI of commit 67e7787 (seeds 1
+to 10 at tt, lines A and B extracted). The boundary figures come from ``make recorded
 CORNERS=tt`` on the first cut with a 5 ps limit, which took 192.3 CPU
 minutes beside a CI run. The quarter-LSB steps read codes 23 to 25 over
 0.969 to 1.088 ns and 31 to 34 over 1.350 to 1.469 ns, one code at a time.
@@ -405,8 +397,7 @@ table below gives each finding.
      - medium
      - Centre again once R35 is fixed.
      - lsb
-     - Open. The second attempt gives 32.8 ps at fast and 52.5 ps at slow,
-       and 54.7 ps at skew_slow.
+     - Met. 46.07 ps at fast, 43.34 ps at slow and 48.33 ps at skew_slow.
    * - R37
      - ``ovr`` is set while ``loop`` is high between ``started`` and
        ``busy``, but recirculation opens only when ``enable`` rises two gate
@@ -516,9 +507,8 @@ the change and the reviewer's findings.
      - low
      - Recheck after R42.
      - lsb at 100 C
-     - Open. The drift is -0.9 to -3.5% at 100 C and -0.7 to +6.6% at the
-       five corners (lsb bench); the budget was missed before the change
-       as well.
+     - Open. The drift is -3.5 to -1.2% at 100 C and -0.7 to +6.6% at the five corners
+       (lsb bench); the budget was missed before the change as well.
 
 The reviewer found no fault in the cells' own mismatch (1.10 to 3.30 ps
 sigma a cell over ten seeds at tt, against 0.86 to 5.21 ps before), the

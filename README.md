@@ -33,47 +33,33 @@ The blocks are listed in the table below.
 
 ## 2 Results
 
-The converter holds the wide delay cell, the short input gate and the regulated process-tracking reference, and the logic runs from a 200 MHz bench clock. The figures below come from the clean-clone `.ci/run` of commit c8f8545 (SIGNOFF OPEN, 546.2 CPU minutes and 86 minutes on 8 cores), on the schematic (transistors with junction areas and estimated wire loads, no layout yet). The block and conversion decks run at a 5 ps step limit and the convert deck at 25 ps. Missed figures are marked and stand in `signoff/pending`.
+The converter holds the wide delay cell, whose Schmitt inverter has a weak bottom NMOS and an lvt upper NMOS, the short input gate and the regulated reference, whose `vrefh` and `vrefl` targets both follow the NMOS corner. Lines A and B are drawn and extracted in every deck that holds them, and the logic runs from a 200 MHz bench clock. The figures below come from the clean-clone `.ci/run` of commit 67e7787 (734.7 CPU minutes and 98.7 minutes on 8 cores). That run failed on one row: the convert deck at fast found no operating point (design failure 29). Its figures at fast (no failed conversion, codes 207 and 11) come from the convert deck of the clean-clone `.ci/run` of commit 031c158, which mends the deck; that run had not ended when this was written. The block and conversion decks run at a 5 ps step limit and the convert deck at 25 ps. Missed figures are marked and stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | skew_fast | skew_slow |
 |---|---|---|---|---|---|---|
-| LSB under conversion load (ps) | 28 to 60 | 47.80 | 52.71 | 32.86 | 41.54 | 54.79 |
-| LSB deviation over -20 to 100 C (%) | at most 6 | 5.25 (stretch 3% missed) | – | – | – | – |
-| LSB supply sensitivity, 1.7 to 1.9 V (%/mV) | at most 0.2 | 0.053 | 0.116 | 0.133 | 0.172 | 0.081 |
-| Reference start-up after the ramp (us) | at most 2 | 0.02 | 0.11 | 0 | 0 | 0.13 |
-| Loop delay (ns) | at least 11 | 15.65 | 18.90 | 12.05 | – | – |
-| End-point INL of the mean codes, 0.5 to 9.5 ns (LSB) | at most 1 | 0.438 | – | – | – | – |
+| LSB under conversion load (ps) | 28 to 60 | 47.54 | 43.34 | 46.07 | 46.49 | 48.33 |
+| LSB at 100 C and 1.7 V (ps, own row) | 28 to 60 | 45.15 | 38.48 | 45.59 | – | – |
+| LSB at 100 C and 1.9 V (ps, own row) | 28 to 60 | 47.96 | 44.54 | 45.86 | – | – |
+| LSB deviation over -20 to 100 C (%) | at most 6, stretch 3 | 2.32 (stretch met) | – | – | – | – |
+| LSB supply sensitivity, 1.7 to 1.9 V (%/mV) | at most 0.2 | 0.033 | 0.045 | 0.102 | 0.131 | 0.052 |
+| Reference start-up after the ramp (us) | at most 2 | 0.11 | 0.19 | 0.03 | 0.03 | 0.20 |
+| Loop delay (ns) | at least 11 | 17.27 | 20.69 | 13.64 | – | – |
+| End-point INL of the mean codes, 0.5 to 9.5 ns (LSB) | at most 1 | 0.125 | – | – | – | – |
 | Failed 0.5 and 9.5 ns conversions at 1 MS/s | 0 | 0 | 0 | 0 | – | – |
-| Power of trops_core (`vdda` and `vdd`, trops_logic not included) at 1 MS/s, full scale (mW) | at most 1 | 0.971 | – | – | – | – |
-| Code shift of 4 ns under the aggressors (LSB) | at most 2 | 0 | 0 | 0 | 0 | 0 |
+| Power of trops_core (`vdda` and `vdd`, trops_logic not included) at 1 MS/s, full scale (mW) | at most 1 | 0.902 | – | – | – | – |
+| Code shift of 4 ns under the aggressors (LSB) | at most 2 | 0 | 0 | 0 | 1 | 0 |
 | Wrong flip-flop states with a set edge during reset (own row) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Gate width change with mismatch, sigma of ten samples (ps, own row) | at most 3 | 1.98 | – | – | – | – |
-| LSB of each mismatch sample (ps, own row) | 28 to 60 | 44.3 to 52.7 | – | – | – | – |
-| Spread of cells 2 to 8 in a mismatch sample (ps sigma, own row) | at most 3.5 | 3.33 to 5.74 (missed in eight samples) | – | – | – | – |
+| Gate width change with mismatch, sigma of ten samples (ps, own row) | at most 3 | 2.07 | – | – | – | – |
+| LSB of each mismatch sample (ps, own row) | 28 to 60 | 41.0 to 56.1 | – | – | – | – |
+| Spread of cells 2 to 8 in a mismatch sample (ps sigma, own row) | at most 3.5 | 2.13 to 4.26 (missed in 6 of 10 samples) | – | – | – | – |
 
-The transfer at tt reads mean codes of 12.25, 60, 107.5, 155 and 202 for 0.5, 2.75, 5, 7.25 and 9.5 ns, 47.4 ps a code. The full-scale and shortest codes of the convert deck are 203 and 12 at tt, 187 and 14 at slow and 290 and 17 at fast. A single 0.5 ns conversion at skew_slow reads code 11 with `valid` high (conversion bench, commit 8117cf5). The quiet 4 ns codes are 86, 81, 122, 100 and 76 at tt, slow, fast, skew_fast and skew_slow, and every aggressor phase reads the quiet code. Figures that no row judges miss their budgets in the plan: the gate changes a pulse's width by up to +4.17, +3.97 and +1.01 ps a pass at tt, slow and fast, worst of the widths from the cells' minimum width to 9.9 ns (budget 2 ps), and the reference drifts under the cells' charge, so that the last pulse of a full-scale train shrinks 4.0 to 12.5% more than the first (budget 0.5%). The own row of over-range pulses is met at tt (`signoff sim benches/recorded.toml overrange --corner tt`, 0 misses, doc/design_review.rst section 2), and the quarter-LSB steps have not been run on this converter. DNL, INL with mismatch, model agreement, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`.
+The transfer at tt reads mean codes of 12, 62.25, 112.75, 163 and 213.25 for 0.5, 2.75, 5, 7.25 and 9.5 ns, 44.72 ps a code. The full-scale and shortest codes of the convert deck are 200 and 10 at tt, 224 and 13 at slow and 207 and 11 at fast. The quiet 4 ns codes of the supply-noise bench are 90, 102, 96, 99 and 87 at tt, slow, fast, skew_fast and skew_slow, and every aggressor phase reads the quiet code except that the 2.5 ns phase reads 100 at skew_fast. The power is that of trops_core alone, from `vdda` and `vdd` over the full-scale frame; trops_logic and its 200 MHz clock are not in the convert deck.
 
-Line A with its reference is drawn in Magic (doc/layout.rst), clean in DRC and matched in LVS, and every deck that simulates line A simulates its capacitance extraction. The table below gives the LSB of the extracted line beside line B, the schematic with the extracted cell-to-cell load as its estimate, in the same runs (`signoff sim signoff/trops_line_a.toml lsb` at the five corners, and within 0.1 ps in the clean-clone CI of commit c10b472). The first drawn line missed the LSB row, and the cell was redrawn and its output inverter resized (design failures 21 and 22), so the schematic figures above belong to the earlier cell.
+The LSB holds at all twelve crossings of 1.7 and 1.9 V with -20 and 100 C at tt, slow and fast. The rows above give the hot end, and at -20 C the lsb bench reads 49.91 and 44.78 ps at tt and 1.7 and 1.9 V, 41.23 ps at slow and 1.9 V and 53.30 ps at fast and 1.7 V; at skew_fast and skew_slow and 100 C it reads 41.57 to 49.37 ps at both supply ends (`signoff sim signoff/trops.toml lsb` with `--at`, commit c4cbeee, the circuit of the table). Figures that no row judges miss their budgets in the plan, in the same CI run: the gate changes a pulse's width by up to +4.31, +3.84 and +1.31 ps a pass at tt, slow and fast, worst of the widths from the cells' minimum width to 9.9 ns (budget 2 ps), and the reference drifts under the cells' charge, so that the shrink of the last pulse of a full-scale train in the lsb deck differs from that of the first by -0.7 to +6.6% at the five corners (budget 0.5%). The own row of over-range pulses was met at tt on the schematic converter of commit c8f8545 and has not been run on the present one, nor have the quarter-LSB steps. DNL, INL with mismatch, model agreement, the logic bench, the reset test and the flow are not built yet and stand in `signoff/pending`.
 
-| LSB (ps), limit 28 to 60 | tt | slow | fast | skew_fast | skew_slow |
-|---|---|---|---|---|---|
-| Line A, extracted | 47.36 | 48.86 | 32.80 | 38.86 | 54.93 |
-| Line B, schematic | 47.86 | 55.43 | 33.15 | 43.00 | 55.52 |
-
-Line B is now drawn as well, and the drawn lines' own configuration runs a deck that holds only the two extracted lines, with the blocks round them as their measured equivalents (doc/layout.rst sections 4 and 5). It reads line A at 46.15, 46.69, 31.89, 38.04 and 52.82 ps at tt, slow, fast, skew_fast and skew_slow (`signoff sim signoff/trops_line_a.toml lsb`, commit 5e7653b), 1.3 ps under the converter's lsb deck at tt and 2.7 ps under it at slow. The picture below shows line A as drawn: the reference at the left, the ten cells to its right and the two decoupling strips under them (`make picture`).
+Lines A and B are drawn in Magic (doc/layout.rst), clean in DRC and matched in LVS. The drawn lines' own configuration runs a deck that holds only the two extracted lines, with the blocks round them as their measured equivalents (doc/layout.rst sections 4 and 5). In the same CI run it reads line A at 46.79, 42.26, 45.27, 45.79 and 47.19 ps at tt, slow, fast, skew_fast and skew_slow (SIGNOFF PASS for `signoff/trops_line_a.toml`), 0.7 to 1.1 ps under the converter's lsb deck, which also hangs its driver and load cells on the reference. The picture below shows line A as drawn: the reference at the left, the ten cells to its right and the two decoupling strips under them (`make picture`).
 
 ![Line A with its reference as drawn in Magic](doc/trops_line_a.png)
-
-With both lines drawn and extracted in every deck that holds them, the clean-clone `.ci/run` of commit 5e7653b (464.0 CPU minutes, 78.7 minutes on 8 cores) gave the figures below. The green clean-clone `.ci/run` of commit 22236e9 (SIGNOFF PASS for the drawn lines, SIGNOFF OPEN for the converter, 701.0 CPU minutes and 110 minutes on a slower host) read the same figures within 0.01 in every row of the table, and 20.64 ns for the loop at slow. It failed on two rows that later commits mend: the drawn lines' own lsb row, which stopped because its deck uses no `vdd` and the row gave no reason for it, and the loop deck at slow, whose narrow pulse died in cell 1 (design failure 27). The loop delay at slow comes from `signoff sim signoff/trops.toml loop --corner slow` on commit 41f1b73. The other rows of the table above read as follows: end-point INL 0.312 LSB at tt (mean codes 14, 69.5, 124.5, 179.75 and 234.75), no failed conversion at tt, slow and fast, power of trops_core (`vdda` and `vdd`, trops_logic not included) 0.993 mW at tt, 0.7% under its limit, no wrong flip-flop state, gate width change sigma 1.89 ps, mismatch LSB 41.4 to 53.5 ps, cell spread 1.88 to 5.22 ps (missed in five samples).
-
-| Row, lines A and B extracted | Limit | tt | slow | fast | skew_fast | skew_slow |
-|---|---|---|---|---|---|---|
-| LSB under conversion load (ps) | 28 to 60 | 47.44 | 49.34 | 32.99 | 39.55 | 54.84 |
-| LSB deviation over -20 to 100 C (%) | at most 6 | 7.02 (missed, pending) | – | – | – | – |
-| LSB supply sensitivity, 1.7 to 1.9 V (%/mV) | at most 0.2 | 0.025 | 0.121 | 0.143 | 0.197 | 0.032 |
-| Reference start-up after the ramp (us) | at most 2 | 0.02 | 0.11 | 0 | 0 | 0.13 |
-| Loop delay (ns) | at least 11 | 17.09 | 20.64 | 13.27 | – | – |
-| Code shift of 4 ns under the aggressors (LSB) | at most 2 | 0 | 1 | 0 | 1 | 0 |
 
 ## 3 Use
 
