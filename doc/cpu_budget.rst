@@ -261,5 +261,6 @@ last minutes. Its transfer frames took 151.4 CPU minutes and its
 supply-noise frames 196.8, which leaves 386.5 for the decks, the drawn
 lines' configuration and the build. It failed on the convert deck at fast,
 which found no operating point (design failure 29).
-The clean-clone ``.ci/run`` of commit 031c158, which mends that deck, had
-not ended when this was written, so its total is not known.
+The clean-clone ``.ci/run`` of commit 031c158, which mends that deck, was
+green (SIGNOFF PASS for the drawn lines, SIGNOFF OPEN for the converter)
+and printed 768.1 CPU minutes and 103 minutes 33 seconds on 8 cores.

@@ -33,7 +33,7 @@ The blocks are listed in the table below.
 
 ## 2 Results
 
-The converter holds the wide delay cell, whose Schmitt inverter has a weak bottom NMOS and an lvt upper NMOS, the short input gate and the regulated reference, whose `vrefh` and `vrefl` targets both follow the NMOS corner. Lines A and B are drawn and extracted in every deck that holds them, and the logic runs from a 200 MHz bench clock. The figures below come from the clean-clone `.ci/run` of commit 67e7787 (734.7 CPU minutes and 98.7 minutes on 8 cores). That run failed on one row: the convert deck at fast found no operating point (design failure 29). Its figures at fast (no failed conversion, codes 207 and 11) come from the convert deck of the clean-clone `.ci/run` of commit 031c158, which mends the deck; that run had not ended when this was written. The block and conversion decks run at a 5 ps step limit and the convert deck at 25 ps. Missed figures are marked and stand in `signoff/pending`.
+The converter holds the wide delay cell, whose Schmitt inverter has a weak bottom NMOS and an lvt upper NMOS, the short input gate and the regulated reference, whose `vrefh` and `vrefl` targets both follow the NMOS corner. Lines A and B are drawn and extracted in every deck that holds them, and the logic runs from a 200 MHz bench clock. The figures below come from the clean-clone `.ci/run` of commit 67e7787 (734.7 CPU minutes and 98.7 minutes on 8 cores). That run failed on one row: the convert deck at fast found no operating point (design failure 29). Its figures at fast (no failed conversion, codes 207 and 11) come from the convert deck of the clean-clone `.ci/run` of commit 031c158, which mends the deck and was green (SIGNOFF PASS for the drawn lines, SIGNOFF OPEN for the converter, 768.1 CPU minutes and 103.6 minutes on 8 cores). The block and conversion decks run at a 5 ps step limit and the convert deck at 25 ps. Missed figures are marked and stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | skew_fast | skew_slow |
 |---|---|---|---|---|---|---|
